@@ -1,0 +1,36 @@
+Kilvane quiescent current at no load
+.include $ROOT/circuits/regulator.sp
+.include $ROOT/circuits/kilvane.sp
+
+* supplies; IBIAS has its own supply so VIN's current is the macro's alone
+vin VIN 0 {vdd}
+vbias VINB 0 {vdd}
+vddl VDDL 0 {vlogic}
+ibias VINB IBIAS 2u
+ribias VINB IBIAS 10meg
+
+* reference through its buffer's output resistance
+vref VREFS 0 1.27
+rref VREFS VREF 1k
+
+* 1 MHz clock and enable at 1 us, 5 ns edges through 100 Ohm
+vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
+rclk CLKS CLK 100
+ven ENS 0 pwl(0 0 1u 0 1.005u {vlogic})
+ren ENS EN 100
+
+* macro, with the output capacitor and no load
+xdut VIN VOUT 0 VREF IBIAS VDDL CLK EN READY CODE4 CODE3 CODE2 CODE1 CODE0 kilvane
+cout VOUT COUT 10n
+resr COUT 0 10m
+
+.control
+set num_threads=1
+tran 10n 80u
+let ivin = -i(vin)
+let ivddl = -i(vddl)
+let ibias = -i(vbias)
+linearize ivin ivddl ibias v(VOUT)
+wrdata iq.txt ivin ivddl ibias v(VOUT)
+.endc
+.end

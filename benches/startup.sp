@@ -1,0 +1,45 @@
+Kilvane start-up, calibration and load step
+.include $ROOT/circuits/regulator.sp
+.include $ROOT/circuits/kilvane.sp
+
+* supplies; IBIAS has its own supply so VIN's current is the macro's alone
+vin VIN 0 {vdd}
+vbias VINB 0 {vdd}
+vddl VDDL 0 {vlogic}
+ibias VINB IBIAS 2u
+ribias VINB IBIAS 10meg
+
+* reference through its buffer's output resistance
+vref VREFS 0 1.27
+rref VREFS VREF 1k
+
+* 1 MHz clock and enable at 1 us, 5 ns edges through 100 Ohm
+vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
+rclk CLKS CLK 100
+ven ENS 0 pwl(0 0 1u 0 1.005u {vlogic})
+ren ENS EN 100
+
+* macro
+xdut VIN VOUT 0 VREF IBIAS VDDL CLK EN READY CODE4 CODE3 CODE2 CODE1 CODE0 kilvane
+cready READY 0 10f
+ccode4 CODE4 0 10f
+ccode3 CODE3 0 10f
+ccode2 CODE2 0 10f
+ccode1 CODE1 0 10f
+ccode0 CODE0 0 10f
+
+* output capacitor and load: 10 uA, then 10 mA from 60 us with a 1 us edge
+* LOAD is the load in mA, written out for the figures
+cout VOUT COUT 10n
+resr COUT 0 10m
+vload LOAD 0 pwl(0 0.01 60u 0.01 61u 10)
+gload VOUT 0 LOAD 0 1m
+
+.control
+set num_threads=1
+tran 10n 115u
+let ivin = -i(vin)
+linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.xcore.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
+wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.xcore.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
+.endc
+.end

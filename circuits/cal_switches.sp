@@ -1,0 +1,61 @@
+* Kilvane calibration switches
+.subckt cal_switches VIN GND VREF FB INP INN OUT CMP_IN LAG VBN VBP RUN_H RUNB_H PRE_MID_H PRE_MIDB_H
++ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H
+
+* INP to VREF in calibration, to FB when running
+* sized for about 1 kOhm, small beside the divider's 25 kOhm
+xinp_ref_n INP RUNB_H VREF GND sg13_hv_nmos w=4u l=0.45u ng=2
+xinp_ref_p INP RUN_H VREF VIN sg13_hv_pmos w=4u l=0.4u ng=2
+xinp_fb_n INP RUN_H FB GND sg13_hv_nmos w=4u l=0.45u ng=2
+xinp_fb_p INP RUNB_H FB VIN sg13_hv_pmos w=4u l=0.4u ng=2
+
+* INN to VREF in calibration, to the soft-start node when running
+xinn_ref_n INN RUNB_H VREF GND sg13_hv_nmos w=4u l=0.45u ng=2
+xinn_ref_p INN RUN_H VREF VIN sg13_hv_pmos w=4u l=0.4u ng=2
+xinn_ss_n INN RUN_H SS GND sg13_hv_nmos w=4u l=0.45u ng=2
+xinn_ss_p INN RUNB_H SS VIN sg13_hv_pmos w=4u l=0.4u ng=2
+
+* soft start, 400 kOhm and 5 pF for 2 us
+* 5 pF keeps the OTA's 0.2 pF input a small load, and is most of the area
+xss_r VREF SS GND rppd w=0.5u l=770u
+xss_c1 SS GND cap_cmim w=40.8u l=40.8u
+xss_c2 SS GND cap_cmim w=40.8u l=40.8u
+
+* discharge while RUN is low
+xss_clear SS RUNB_H GND GND sg13_hv_nmos w=1u l=0.45u ng=1
+
+* resistor bypass
+* leaves SS at VREF through about 1 kOhm, quiet at 100 kHz
+xss_byp_n SS SS_BYP_H VREF GND sg13_hv_nmos w=4u l=0.45u ng=2
+xss_byp_p SS SS_BYPB_H VREF VIN sg13_hv_pmos w=4u l=0.4u ng=2
+
+* OUT preset to VMID
+* Minimum devices to keep charge and capacitance off OUT. The PMOS is twice the NMOS
+* so that their channel charges roughly cancel when the switch opens.
+xmid_n OUT PRE_MID_H VREF GND sg13_hv_nmos w=1u l=0.45u ng=1
+xmid_p OUT PRE_MIDB_H VREF VIN sg13_hv_pmos w=2u l=0.4u ng=1
+
+* high preset level, VIN less a follower's Vsg at 20 uA
+* The diode copies the buffer's follower and draws current only while PRE_HIGH is set.
+xvph_diode VPH VPH VIN VIN sg13_hv_pmos w=20u l=0.4u ng=4
+xvph_mirror VPH VBN VPHS GND sg13_hv_nmos w=20u l=2u ng=10
+xvph_enable VPHS PRE_HIGH_H GND GND sg13_hv_nmos w=4u l=0.45u ng=1
+
+* OUT and LAG preset high
+* PMOS alone, since VPH is within a volt of VIN. The LAG switch charges Cp (40 pF) in the one cycle.
+xhigh_out OUT PRE_HIGHB_H VPH VIN sg13_hv_pmos w=2u l=0.4u ng=1
+xhigh_lag LAG PRE_HIGHB_H VPH VIN sg13_hv_pmos w=8u l=0.4u ng=2
+
+* LAG to VMID while RUN and PRE_HIGH are both low
+xlag_n1 LAG RUNB_H LAGM GND sg13_hv_nmos w=4u l=0.45u ng=2
+xlag_n2 LAGM PRE_HIGHB_H VREF GND sg13_hv_nmos w=4u l=0.45u ng=2
+xlag_p1 LAG RUN_H LAGM VIN sg13_hv_pmos w=4u l=0.4u ng=2
+xlag_p2 LAGM PRE_HIGH_H VREF VIN sg13_hv_pmos w=4u l=0.4u ng=2
+
+* comparator input, on OUT in calibration and on VREF when running
+* minimum devices, to keep OUT's own capacitance low
+xcmp_out_n CMP_IN RUNB_H OUT GND sg13_hv_nmos w=1u l=0.45u ng=1
+xcmp_out_p CMP_IN RUN_H OUT VIN sg13_hv_pmos w=1u l=0.4u ng=1
+xcmp_ref_n CMP_IN RUN_H VREF GND sg13_hv_nmos w=1u l=0.45u ng=1
+xcmp_ref_p CMP_IN RUNB_H VREF VIN sg13_hv_pmos w=1u l=0.4u ng=1
+.ends cal_switches

@@ -1,0 +1,79 @@
+# Loop-gain margins
+namespace eval loopgain {}
+
+# read frequency, real and imaginary columns written by wrdata
+proc loopgain::read_table {path} {
+    if {![file readable $path]} {
+        error "loop-gain table $path is missing"
+    }
+    set channel [open $path r]
+    set rows {}
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            close $channel
+            error "line $number of $path has [llength $fields] fields, not 3"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $channel
+                error "line $number of $path holds '$field', not a number"
+            }
+        }
+        lappend rows $fields
+    }
+    close $channel
+    if {[llength $rows] < 2} {
+        error "loop-gain table $path has fewer than two points"
+    }
+    return $rows
+}
+
+# phase margin, crossover and low-frequency phase
+# The phase is unwrapped from the lowest frequency, so a loop with positive
+# feedback shows about 180 degrees there. Every unity-gain crossing from above
+# counts, and the smallest margin is the one returned.
+proc loopgain::margins {rows} {
+    set pi [expr {acos(-1)}]
+    set previous_phase {}
+    set offset 0.0
+    set points {}
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set phase [expr {atan2($imaginary, $real) * 180.0 / $pi}]
+        if {$previous_phase ne ""} {
+            while {$phase + $offset - $previous_phase > 180.0} { set offset [expr {$offset - 360.0}] }
+            while {$phase + $offset - $previous_phase < -180.0} { set offset [expr {$offset + 360.0}] }
+        }
+        set phase [expr {$phase + $offset}]
+        set previous_phase $phase
+        lappend points [list $frequency $magnitude $phase]
+    }
+
+    set crossings {}
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] f1 m1 p1
+        lassign [lindex $points $index] f2 m2 p2
+        if {$m1 >= 1.0 && $m2 < 1.0} {
+            set share [expr {log($m1) / (log($m1) - log($m2))}]
+            set frequency [expr {exp(log($f1) + $share * (log($f2) - log($f1)))}]
+            set phase [expr {$p1 + $share * ($p2 - $p1)}]
+            lappend crossings [list $frequency [expr {180.0 + $phase}]]
+        }
+    }
+    if {[llength $crossings] == 0} {
+        error "the loop gain never falls through unity"
+    }
+
+    set worst [lindex $crossings 0]
+    foreach crossing $crossings {
+        if {[lindex $crossing 1] < [lindex $worst 1]} { set worst $crossing }
+    }
+    lassign [lindex $points 0] f0 m0 p0
+    return [dict create pm_deg [lindex $worst 1] ugf_hz [lindex $worst 0] \
+        phase_lf_deg $p0 gain_lf_db [expr {20.0 * log10($m0)}] crossings [llength $crossings]]
+}

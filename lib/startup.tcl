@@ -1,0 +1,77 @@
+# Start-up figures
+source [file join [file dirname [info script]] transient.tcl]
+
+namespace eval startup {
+    # vectors in the order the startup deck writes them
+    variable names {vout gate out en run load ivin code4 code3 code2 code1 code0 ready}
+    variable nominal 2.5
+}
+
+# figures from the start-up waveforms
+# vlogic is the logic supply, for the thresholds of EN, RUN and the code pins.
+# The light load is read over the 2 us before the load step, the heavy load
+# over the 2 us before the end, so each is read at least 50 us after it is set.
+proc startup::figures {columns vlogic} {
+    variable nominal
+    set times [dict get $columns time]
+    set end [lindex $times end]
+    set half [expr {$vlogic / 2.0}]
+    set vout [dict get $columns vout]
+
+    # events
+    set t_enable [transient::cross $times [dict get $columns en] $half rise]
+    set t_release [transient::cross $times [dict get $columns run] $half rise $t_enable]
+    set load [dict get $columns load]
+    set light [lindex $load 0]
+    set heavy [lindex $load end]
+    set t_step [transient::cross $times $load [expr {0.5 * ($light + $heavy)}] rise]
+    if {$t_step - $t_enable < 50e-6 || $end - $t_step < 50e-6} {
+        error "each load must last at least 50 us after it is set"
+    }
+
+    # regulated values and errors
+    set light_vout [transient::mean $times $vout [expr {$t_step - 2e-6}] $t_step]
+    set heavy_vout [transient::mean $times $vout [expr {$end - 2e-6}] $end]
+    set light_error [expr {1000.0 * abs($light_vout - $nominal)}]
+    set heavy_error [expr {1000.0 * abs($heavy_vout - $nominal)}]
+
+    # settling and overshoot of the start-up
+    set band [expr {0.01 * $light_vout}]
+    set t_settled [transient::settled $times $vout $light_vout $band $t_enable $t_step]
+    set peak [transient::extreme $times $vout 0 $t_step max]
+
+    # pass current in the 2 us after release
+    set pass_peak [transient::extreme $times [dict get $columns ivin] $t_release [expr {$t_release + 2e-6}] max]
+
+    # trimmed code at the end
+    set code 0
+    foreach bit {code4 code3 code2 code1 code0} {
+        set level [lindex [dict get $columns $bit] end]
+        set code [expr {2 * $code + ($level > $half)}]
+    }
+    set ready [expr {[lindex [dict get $columns ready] end] > $half}]
+
+    set figures [dict create \
+        vout_final_v $light_vout \
+        vout_error_mv [expr {max($light_error, $heavy_error)}] \
+        error_light_mv $light_error \
+        error_heavy_mv $heavy_error \
+        vout_heavy_v $heavy_vout \
+        t_settle_us [expr {1e6 * ($t_settled - $t_enable)}] \
+        vout_peak_v $peak \
+        t_release_us [expr {1e6 * ($t_release - $t_enable)}] \
+        pass_peak_ma [expr {1e3 * $pass_peak}] \
+        code $code \
+        ready $ready]
+
+    # output after each load change
+    foreach {label start} [list enable $t_enable step $t_step] {
+        foreach delay {5 15 30 50} {
+            set when [expr {$start + $delay * 1e-6}]
+            if {$when <= $end} {
+                dict set figures vout_${label}_${delay}us_v [transient::at $times $vout $when]
+            }
+        }
+    }
+    return $figures
+}
