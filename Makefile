@@ -16,7 +16,7 @@ rtl: build/rtl/kilvane_ctrl.vvp
 
 build/rtl/kilvane_ctrl.vvp: rtl/kilvane_ctrl.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s kilvane_ctrl_cosim -o $@ $<
 
 # the project's own tests
 test: rtl

@@ -1,4 +1,5 @@
 Kilvane quiescent current at no load
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/regulator.sp
 .include $ROOT/circuits/kilvane.sp
 
@@ -25,6 +26,9 @@ cout VOUT COUT 10n
 resr COUT 0 10m
 
 .control
+* Give the floating nodes of the disabled macro a path to ground so the
+* operating point converges; 1 TOhm draws picoamperes, far below leakage.
+option rshunt=1e12
 set num_threads=1
 tran 10n 80u
 let ivin = -i(vin)

@@ -1,4 +1,5 @@
 Kilvane start-up, calibration and load step
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuits/regulator.sp
 .include $ROOT/circuits/kilvane.sp
 
@@ -29,13 +30,17 @@ ccode1 CODE1 0 10f
 ccode0 CODE0 0 10f
 
 * output capacitor and load: 10 uA, then 10 mA from 60 us with a 1 us edge
-* LOAD is the load in mA, written out for the figures
+* LOAD is the load in mA, written out for the figures. The load fades out below
+* 0.1 V, as a real one does, so that it cannot drive VOUT negative while EN is low.
 cout VOUT COUT 10n
 resr COUT 0 10m
 vload LOAD 0 pwl(0 0.01 60u 0.01 61u 10)
-gload VOUT 0 LOAD 0 1m
+bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 
 .control
+* Give the floating nodes of the disabled macro a path to ground so the
+* operating point converges; 1 TOhm draws picoamperes, far below leakage.
+option rshunt=1e12
 set num_threads=1
 tran 10n 115u
 let ivin = -i(vin)

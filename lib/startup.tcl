@@ -9,8 +9,9 @@ namespace eval startup {
 
 # figures from the start-up waveforms
 # vlogic is the logic supply, for the thresholds of EN, RUN and the code pins.
-# The light load is read over the 2 us before the load step, the heavy load
-# over the 2 us before the end, so each is read at least 50 us after it is set.
+# The load step starts where the load has moved 1% of the way to the heavy load.
+# The light load is read over the 2 us before that, the heavy load over the
+# 2 us before the end, so each is read at least 50 us after it is set.
 proc startup::figures {columns vlogic} {
     variable nominal
     set times [dict get $columns time]
@@ -24,7 +25,7 @@ proc startup::figures {columns vlogic} {
     set load [dict get $columns load]
     set light [lindex $load 0]
     set heavy [lindex $load end]
-    set t_step [transient::cross $times $load [expr {0.5 * ($light + $heavy)}] rise]
+    set t_step [transient::cross $times $load [expr {$light + 0.01 * ($heavy - $light)}] rise]
     if {$t_step - $t_enable < 50e-6 || $end - $t_step < 50e-6} {
         error "each load must last at least 50 us after it is set"
     }

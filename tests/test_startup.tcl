@@ -3,14 +3,18 @@ source [file join [file dirname [info script]] .. lib startup.tcl]
 
 # synthetic start-up: EN at 1 us, release at 14 us, first-order rise with tau,
 # light load to 60 us, heavy load to 115 us
-proc synthetic {tau light_vout heavy_vout {bump 0.0}} {
+proc synthetic {tau light_vout heavy_vout {bump 0.0} {edge 0.0}} {
     set columns [dict create]
     foreach name [concat time $startup::names] { dict set columns $name {} }
     for {set index 0} {$index <= 11500} {incr index} {
         set time [expr {$index * 10e-9}]
         set en [expr {$time >= 1e-6 ? 1.2 : 0.0}]
         set run [expr {$time >= 14e-6 ? 1.2 : 0.0}]
-        set load [expr {$time >= 60e-6 ? 10.0 : 0.01}]
+        if {$edge > 0.0} {
+            set load [expr {0.01 + (10.0 - 0.01) * min(1.0, max(0.0, ($time - 60e-6) / $edge))}]
+        } else {
+            set load [expr {$time >= 60e-6 ? 10.0 : 0.01}]
+        }
         if {$time < 14e-6} {
             set vout 0.0
         } elseif {$time < 60e-6} {
@@ -61,6 +65,12 @@ harness::check "an overshoot sets the peak" {
     harness::near [dict get $result vout_peak_v] 2.62 1e-3 "peak with a bump"
     set result [startup::figures [synthetic 3e-6 2.5 2.5] 1.2]
     harness::near [dict get $result vout_peak_v] 2.5 1e-3 "peak without a bump"
+}
+
+harness::check "a dip during the load's edge ends neither the settling nor the light-load read" {
+    set result [startup::figures [synthetic 2.5e-6 2.503 2.3 0.0 1e-6] 1.2]
+    harness::near [dict get $result t_settle_us] [expr {13.0 + 2.5 * log(100.0)}] 0.1 "settling time"
+    harness::near [dict get $result error_light_mv] 3.0 0.01 "light-load error"
 }
 
 harness::check "an output that never enables fails" {
