@@ -45,16 +45,18 @@ option rshunt=1e12
 tran 10n 75u
 
 * output 55 us after release, the code, and VOUT when the loop is released
-let half = vlogic/2
+meas tran logic_supply find v(VDDL) at=1u
+let half = logic_supply/2
 meas tran t_release when v(xdut.RUN)=$&half rise=1
 meas tran vout_at_release find v(VOUT) when v(xdut.RUN)=$&half rise=1
 meas tran vout_final avg v(VOUT) from=73u to=75u
-let code = 16*(v(CODE4) gt half) + 8*(v(CODE3) gt half) + 4*(v(CODE2) gt half)
-+ + 2*(v(CODE1) gt half) + (v(CODE0) gt half)
-meas tran code_found find code at=75u
+let last = length(time) - 1
+let code = 16*(v(CODE4)[last] gt half) + 8*(v(CODE3)[last] gt half) + 4*(v(CODE2)[last] gt half)
++ + 2*(v(CODE1)[last] gt half) + (v(CODE0)[last] gt half)
 let vout_error = abs(vout_final - 2.5)*1e3
 let release_us = t_release*1e6
 echo "vout_error_mv = $&vout_error"
 echo "release_us = $&release_us"
+echo "code = $&code"
 .endc
 .end

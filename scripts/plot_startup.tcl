@@ -15,7 +15,8 @@ if {[auto_execok gnuplot] eq ""} {
 # read the table and work out the code at each point
 puts "plot: reading $table"
 set columns [transient::read_table $table $startup::names]
-set data [file rootname $png].dat
+file mkdir build/plot
+set data build/plot/startup.dat
 set channel [open $data w]
 set step 0
 foreach time [dict get $columns time] vout [dict get $columns vout] gate [dict get $columns gate] \
@@ -30,7 +31,7 @@ foreach time [dict get $columns time] vout [dict get $columns vout] gate [dict g
 close $channel
 
 # draw VOUT, GATE and OUT above and the code below
-set script [open [file rootname $png].gp w]
+set script [open build/plot/startup.gp w]
 puts $script [string map [list @PNG@ $png @DATA@ $data] {
 set terminal pngcairo size 900,600 font ",10"
 set output "@PNG@"
@@ -47,5 +48,5 @@ plot "@DATA@" using 1:5 with steps title "CODE"
 unset multiplot
 }]
 close $script
-exec gnuplot [file rootname $png].gp
+exec gnuplot build/plot/startup.gp
 puts "plot: wrote $png"
