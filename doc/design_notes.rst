@@ -62,3 +62,13 @@ the OTA's one-cycle integration, which moves OUT about 13 mV per trim LSB, so 3 
 about 0.7 LSB, or 1.8 mV at VOUT, against the 0.6 mV that the output error budget gives to
 the comparator. It stays open. It shows in the output error over the mismatch samples,
 which the specification's mismatch row judges.
+
+Operating points reached by the transient fallback
+--------------------------------------------------
+
+In the ``make check`` run of commit 4151bfe, ngspice reached the operating point only
+through its transient fallback in five ``startup`` runs (ff_hot, mismatch samples 5, 6, 8,
+11 and 17) and at 22 points of the ``offset_trim`` DC sweep at ss_cold. Every run went on
+to meet its rows, but a latch left metastable by such a start is not exercised the way a
+real one is. ``disabled`` and ``reenable`` already start the comparator's latch from an
+initial condition; ``startup`` and ``iq`` do not yet, and this stays open.

@@ -107,8 +107,8 @@ Findings
      - The hold PMOS is driven by a static level shifter that needs no bias, so it
        holds with EN low. The rule that gate_rails must keep its low rail defined with
        EN low is recorded with its pending row.
-     - ``disabled``: VOUT 15 mV at ff_hot, 0.1 mV at tt. Met, as the project's own row
-       ``disabled_output``.
+     - ``disabled``: VOUT 15 mV at ff_hot, 0.1 mV at tt (``make check`` run). Met, as the
+       project's own row ``disabled_output``.
    * - S2
      - Re-enable with VOUT charged and 1.5 mA load: VOUT falls at 0.15 V/us through the
        search, and Cc, still tied to VOUT, feeds about 130 nA into OUT, which trims in a
@@ -116,8 +116,8 @@ Findings
      - serious
      - In calibration the Miller capacitor's VOUT end is switched to VREF, and back to
        VOUT with the preset high, before release.
-     - ``reenable``: output error 55 us after release, as the project's own row
-       ``reenable_error``.
+     - ``reenable``: output error 58 us after release, as the project's own row
+       ``reenable_error``: 3.4 mV at ss_cold, 1.9 mV at best (``make check`` run). Met.
    * - S3
      - Stability opened at FB leaves the Miller path closed and reads about 11 degrees
        more margin than the whole loop has.
