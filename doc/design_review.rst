@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification. Each finding below carries the worst case that showed it, the
 change made and the bench that now covers it. A second reading of the plan gave three more
-cases (S1 to S3). Figures are from the schematic at the corner named, and each names the
-run that produced it: ``signoff sim`` runs of one bench at one corner while the design was
-built, and the ``make check`` run whose table the README holds.
+cases (S1 to S3). Figures are from the schematic at the corner named. Unless a row names
+the ``make check`` run whose table the README holds, they come from ``signoff sim`` runs of
+one bench at one corner on the circuits of commit 4151bfe; the figures that CI judges came
+out the same in that ``make check`` run.
 
 Findings
 --------
