@@ -6,8 +6,10 @@ CORNER ?= tt
 BENCH ?= startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STARTUP_RUN := build/signoff/kilvane.sim.startup/spec/startup/tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all rtl test sim startup signoff check lock clean
+.PHONY: all rtl test sim startup layout layout-plot signoff check lock clean
 
 all: rtl
 
@@ -31,8 +33,26 @@ startup: rtl
 	tclsh scripts/sim.tcl startup tt $(CONFIG)
 	tclsh scripts/plot_startup.tcl $(STARTUP_RUN)/startup.txt build/startup_tt.png
 
+# draw the amplifier and the trim DAC
+# Each cell runs in its own folder because the generated device cells are named
+# by a hash of their parameters. Magic exits 0 after a script error, so the GDS is
+# removed first and checked afterwards.
+layout: build/layout/ota.gds build/layout/trim_dac.gds
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
+	rm -f $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../layout/$*.tcl ../$*.gds </dev/null > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
+	@grep "um$$" build/layout/$*/magic.log
+
+# plot both layouts for the documents
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py
+
 # every configuration, whole
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \

@@ -8,8 +8,8 @@ vddl VDDL 0 {vlogic}
 vref VREFS 0 1.27
 rref VREFS VREF 1k
 vbias VINB 0 {vdd}
-ibias VINB IBIAS 2u
-ribias VINB IBIAS 10meg
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 vzero ZERO 0 0
 xdut VIN VOUT 0 VREF IBIAS VDDL ZERO ZERO ZERO ZERO ZERO ZERO ZERO
 + ZERO ZERO ZERO ZERO ZERO CMP regulator
@@ -35,7 +35,12 @@ let drive = v(VIN) - v(xdut.GATE)
 meas tran gate_drive find drive at=10u
 meas tran supply find i(vin) at=10u
 let supply_ua = -supply*1e6
+meas tran ibias_pin find v(IBIAS) at=10u
+meas tran ibias find i(vbias) at=10u
+let ibias_ua = -ibias*1e6
 echo "vout_v = $&vout"
+echo "ibias_pin_v = $&ibias_pin"
+echo "ibias_ua = $&ibias_ua"
 echo "gate_drive_v = $&gate_drive"
 echo "supply_ua = $&supply_ua"
 .endc

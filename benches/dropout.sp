@@ -6,8 +6,9 @@ vin VIN 0 {vdd}
 vddl VDDL 0 {vlogic}
 vref VREFS 0 1.27
 rref VREFS VREF 1k
-ibias VIN IBIAS 2u
-ribias VIN IBIAS 10meg
+vbias VINB 0 {vdd}
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * regulating state, trim at mid code
 vrun RUN 0 {vlogic}
@@ -20,16 +21,20 @@ xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZE
 
 * output capacitor and load
 cout VOUT 0 10n
-iload VOUT 0 10m
+* The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
+* from a negative VOUT at the cold corner.
+bload VOUT 0 i = 10m * tanh(v(VOUT) / 50m)
 
 .control
 set num_threads=1
 op
 let vout = v(VOUT)
 let gate = v(xdut.GATE)
-let out = v(xdut.xcore.OUT)
+let out = v(xdut.OUT)
 echo "vout_v = $&vout"
 echo "gate_v = $&gate"
+let ibias_ua = -i(vbias)*1e6
 echo "out_v = $&out"
+echo "ibias_ua = $&ibias_ua"
 .endc
 .end

@@ -7,8 +7,8 @@ Kilvane quiescent current at no load
 vin VIN 0 {vdd}
 vbias VINB 0 {vdd}
 vddl VDDL 0 {vlogic}
-ibias VINB IBIAS 2u
-ribias VINB IBIAS 10meg
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * reference through its buffer's output resistance
 vref VREFS 0 1.27
@@ -24,6 +24,10 @@ ren ENS EN 100
 xdut VIN VOUT 0 VREF IBIAS VDDL CLK EN READY CODE4 CODE3 CODE2 CODE1 CODE0 kilvane
 cout VOUT COUT 10n
 resr COUT 0 10m
+
+* Start the comparator's latch in one state, as a real power-up leaves it.
+* A plain DC solution can leave the latch at its metastable point with EN low.
+.ic v(xdut.xreg.xcore.q)=0 v(xdut.xreg.xcore.qb)={vdd}
 
 .control
 * Give the floating nodes of the disabled macro a path to ground so the

@@ -6,8 +6,9 @@ vin VIN 0 {vdd}
 vddl VDDL 0 {vlogic}
 vref VREFS 0 1.27
 rref VREFS VREF 1k
-ibias VIN IBIAS 2u
-ribias VIN IBIAS 10meg
+vbias VINB 0 {vdd}
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * regulating state, trim at mid code
 vrun RUN 0 {vlogic}
@@ -22,11 +23,16 @@ xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZE
 cout VOUT COUT 10n
 resr COUT 0 10m
 vload LOAD 0 pwl(0 0.1 20u 0.1 21u 5)
-gload VOUT 0 LOAD 0 1m
+* The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
+* from a negative VOUT at the cold corner.
+bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 
 .control
 set num_threads=1
 tran 5n 60u
+meas tran ibias avg i(vbias) from=15u to=19u
+let ibias_ua = -ibias*1e6
+echo "ibias_ua = $&ibias_ua"
 linearize v(VOUT) v(LOAD)
 wrdata loadstep.txt v(VOUT) v(LOAD)
 .endc

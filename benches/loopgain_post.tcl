@@ -2,9 +2,12 @@
 source [file join [file dirname [info script]] .. lib loopgain.tcl]
 source [file join [file dirname [info script]] .. lib post.tcl]
 
-# read the table the deck wrote in its run folder
-set table [file join [post::folder] loopgain.txt]
-puts "loopgain: reading $table"
+# read the tables the deck wrote in its run folder
+set folder [post::folder]
+puts "loopgain: reading the tables in $folder"
 post::report loopgain {
-    loopgain::margins [loopgain::read_table $table]
+    set buffer [loopgain::read_table [file join $folder loopgain_out.txt]]
+    set gate [loopgain::read_table [file join $folder loopgain_gate.txt]]
+    set zout [loopgain::read_table [file join $folder zout.txt]]
+    dict merge [loopgain::both $buffer $gate] [loopgain::peak $zout]
 }

@@ -5,8 +5,9 @@ Kilvane error amplifier offset and trim
 vvin vin 0 {vdd}
 vota vin vin_ota 0
 vdac vin vin_dac 0
-ibias vin ibias 2u
-rbias vin ibias 10meg
+vbias vinb 0 {vdd}
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias vinb ibias i = 2u * tanh(v(vinb, ibias) / 0.1)
 ven en_source 0 {vdd}
 ren en_source en_h 10k
 venb enb_source 0 0
@@ -15,7 +16,11 @@ xbias vin 0 ibias en_h enb_h vbn vbp bias
 
 * place the amplifier and the trim DAC
 xota vin_ota 0 inp inn out fold_a fold_b vbn vbp ota
-xdac vin_dac 0 fold_a fold_b t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 vbn vbp trim_dac
+xdac vin_dac 0 fold_a fold_b t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 run runb vbn vbp trim_dac
+
+* steer the half unit as in calibration
+vrun run 0 0
+vrunb runb 0 {vdd}
 
 * hold INN at VREF and sweep INP
 vref ref_source 0 1.27
@@ -23,9 +28,12 @@ rinn ref_source inn 10k
 vinp inp_source 0 1.27
 rinp inp_source inp 10k
 
-* load OUT with the buffer gate, the comparator input and wiring
-* The AC probe carries no DC and serves only the capacitance figure.
-cbuffer out 0 20f
+* load OUT with the buffer, the comparator input and wiring
+* The buffer runs as it does while regulating, so its wind-up clamp is attached to OUT
+* through the gain steps up to VIN - 0.8 V. The AC probe carries no DC and serves only
+* the capacitance figure.
+xbuffer vin 0 out gate sense vin vbn vbp buffer
+cgate gate 0 12p
 ccomparator out 0 100f
 iprobe 0 out dc 0 ac 1
 
@@ -51,6 +59,11 @@ rtb2 tb2_source tb2 10k
 rtb1 tb1_source tb1 10k
 rtb0 tb0_source tb0 10k
 
+* Allow more Newton steps a sweep point, because at ss_cold the end codes otherwise
+* fall back to source stepping and the transient op where OUT swings. Set it
+* here rather than in the control block, since reset drops that.
+.option itl2=500
+
 .control
 set num_threads=1
 
@@ -58,6 +71,7 @@ set num_threads=1
 op
 let supply = v(vin)
 set supply = "$&supply"
+echo "vmid_v 1.27" > offset.txt
 
 * find the centre code's trip point, coarse then fine
 * Every measure is preset to 0 because a failed one keeps the old value.
@@ -81,128 +95,71 @@ meas dc inp_low find v(inp) when v(out)=0.7
 meas dc inp_high find v(inp) when v(out)=$&out_high
 if cross = 0 | inp_low = 0 | inp_high = 0
   set failed
+else
+  echo "trip_code16 $&cross" >> offset.txt
 end
-set vos16 = "$&cross"
+set trip16 = "$&cross"
 set inp_low = "$&inp_low"
 set inp_high = "$&inp_high"
 
 * take the DC gain at seven points from OUT = 0.7 V to VIN - 0.8 V
 echo "offset_trim: gain"
-set gain_min = 1e12
 foreach fraction 0 0.1667 0.3333 0.5 0.6667 0.8333 1
   let point = $inp_low + $fraction * ($inp_high - $inp_low)
   alter vinp dc = $&point
   tf v(out) vinp
-  let gain = abs(transfer_function)
-  if gain < $gain_min
-    set gain_min = "$&gain"
-  end
-  if $fraction = 0
-    set gain_low = "$&gain"
-  end
-  if $fraction = 1
-    set gain_high = "$&gain"
-  end
+  let gain = transfer_function
+  echo "gain $&gain" >> offset.txt
 end
 
 * read the supply currents at the trip point
-alter vinp dc = $vos16
+alter vinp dc = $trip16
 op
 let ota_current = i(vota)
 let dac_current = i(vdac)
-set ota_current = "$&ota_current"
-set dac_current = "$&dac_current"
+let ibias_current = -i(vbias)
+echo "ota_current_a $&ota_current" >> offset.txt
+echo "dac_current_a $&dac_current" >> offset.txt
+echo "ibias_a $&ibias_current" >> offset.txt
 
 * take gm1 as the gain over the output resistance
 tf v(out) vinp
 let gm = abs(transfer_function) / abs(output_impedance_at_v(out))
-set gm = "$&gm"
+echo "gm_s $&gm" >> offset.txt
 
-* take OUT's own capacitance at 1 MHz, less the 120 fF load
+* take the capacitance on OUT at 1 MHz, the buffer's input included, less the 100 fF load
 ac lin 1 1meg 1meg
-let cout = imag(1 / v(out)) / (2 * pi * 1meg) - 120f
-set cout = "$&cout"
+let cout = imag(1 / v(out)) / (2 * pi * 1meg) - 100f
+echo "cout_f $&cout" >> offset.txt
 
-* repeat the trip point at code 0; the mismatch sample stays across reset
-echo "offset_trim: code 0"
-alterparam code=0
-reset
-dc vinp 1.2 1.34 100u
-let coarse = 0
-meas dc coarse find v(inp) when v(out)=1.27
-if coarse = 0
-  set failed
-  let coarse = 1.27
+* repeat the trip point at codes 0 and 31; the mismatch sample stays across reset
+foreach trim 0 31
+  echo "offset_trim: code $trim"
+  alterparam code=$trim
+  reset
+  dc vinp 1.2 1.34 100u
+  let coarse = 0
+  meas dc coarse find v(inp) when v(out)=1.27
+  if coarse = 0
+    set failed
+    let coarse = 1.27
+  end
+  let start = coarse - 0.5m
+  let stop = coarse + 0.5m
+  dc vinp $&start $&stop 1u
+  let cross = 0
+  meas dc cross find v(inp) when v(out)=1.27
+  if cross = 0
+    set failed
+  else
+    echo "trip_code$trim $&cross" >> offset.txt
+  end
 end
-let start = coarse - 0.5m
-let stop = coarse + 0.5m
-dc vinp $&start $&stop 1u
-let cross = 0
-meas dc cross find v(inp) when v(out)=1.27
-if cross = 0
-  set failed
-end
-set vos0 = "$&cross"
 
-* repeat it at code 31
-echo "offset_trim: code 31"
-alterparam code=31
-reset
-dc vinp 1.2 1.34 100u
-let coarse = 0
-meas dc coarse find v(inp) when v(out)=1.27
-if coarse = 0
-  set failed
-  let coarse = 1.27
-end
-let start = coarse - 0.5m
-let stop = coarse + 0.5m
-dc vinp $&start $&stop 1u
-let cross = 0
-meas dc cross find v(inp) when v(out)=1.27
-if cross = 0
-  set failed
-end
-set vos31 = "$&cross"
-
-* stop with failed figures if any measure found nothing
+* stop with no trip point written if any measure found nothing
 if $?failed
   echo "offset_trim: a measure found nothing"
-  echo "vos_mv = failed"
-  echo "trim_span_mv = failed"
-  echo "gain_db = failed"
   quit 1
 end
-
-* print the figures, offsets as INP - INN at OUT = VMID
-let vos_mv = ($vos16 - 1.27) * 1e3
-let vos0_mv = ($vos0 - 1.27) * 1e3
-let vos31_mv = ($vos31 - 1.27) * 1e3
-let reach_down = abs(vos0_mv - vos_mv)
-let reach_up = abs(vos31_mv - vos_mv)
-let trim_span_mv = reach_down
-if reach_up < reach_down
-  let trim_span_mv = reach_up
-end
-let lsb_mv = (vos31_mv - vos0_mv) / 31
-let gain_db = 20 * log10($gain_min)
-let gain_db_low = 20 * log10($gain_low)
-let gain_db_high = 20 * log10($gain_high)
-let gm1_us = $gm * 1e6
-let ota_current_ua = $ota_current * 1e6
-let dac_current_ua = $dac_current * 1e6
-let cout_ff = $cout * 1e15
-echo "vos_mv = $&vos_mv"
-echo "vos0_mv = $&vos0_mv"
-echo "vos31_mv = $&vos31_mv"
-echo "trim_span_mv = $&trim_span_mv"
-echo "lsb_mv = $&lsb_mv"
-echo "gain_db = $&gain_db"
-echo "gain_db_low = $&gain_db_low"
-echo "gain_db_high = $&gain_db_high"
-echo "gm1_us = $&gm1_us"
-echo "ota_current_ua = $&ota_current_ua"
-echo "dac_current_ua = $&dac_current_ua"
-echo "cout_ff = $&cout_ff"
 .endc
 .end

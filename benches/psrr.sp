@@ -6,8 +6,9 @@ vin VIN 0 dc {vdd} ac 1
 vddl VDDL 0 {vlogic}
 vref VREFS 0 1.27
 rref VREFS VREF 1k
-ibias VIN IBIAS 2u
-ribias VIN IBIAS 10meg
+vbias VINB 0 {vdd}
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * regulating state, trim at mid code
 vrun RUN 0 {vlogic}
@@ -21,22 +22,18 @@ xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZE
 * output capacitor and load
 cout VOUT COUT 10n
 resr COUT 0 10m
-iload VOUT 0 10m
+* The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
+* from a negative VOUT at the cold corner.
+bload VOUT 0 i = 10m * tanh(v(VOUT) / 50m)
 
 .control
 set num_threads=1
 op
 let vout_dc = v(VOUT)
+let ibias_ua = -i(vbias)*1e6
 echo "vout_op_v = $&vout_dc"
+echo "ibias_ua = $&ibias_ua"
 ac dec 20 100 10meg
-meas ac ripple_100k find vdb(VOUT) at=100k
-meas ac ripple_10k find vdb(VOUT) at=10k
-meas ac ripple_1meg find vdb(VOUT) at=1meg
-let psrr = -ripple_100k
-let psrr10k = -ripple_10k
-let psrr1m = -ripple_1meg
-echo "psrr_db = $&psrr"
-echo "psrr_10k_db = $&psrr10k"
-echo "psrr_1meg_db = $&psrr1m"
+wrdata psrr.txt v(VOUT)
 .endc
 .end

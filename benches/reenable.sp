@@ -7,8 +7,8 @@ Kilvane re-enable with the output charged and 1.5 mA load
 vin VIN 0 {vdd}
 vbias VINB 0 {vdd}
 vddl VDDL 0 {vlogic}
-ibias VINB IBIAS 2u
-ribias VINB IBIAS 10meg
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * reference through its buffer's output resistance
 vref VREFS 0 1.27
@@ -43,20 +43,8 @@ set num_threads=1
 * operating point converges; 1 TOhm draws picoamperes, far below leakage.
 option rshunt=1e12
 tran 10n 75u
-
-* output 55 us after release, the code, and VOUT when the loop is released
-meas tran logic_supply find v(VDDL) at=1u
-let half = logic_supply/2
-meas tran t_release when v(xdut.RUN)=$&half rise=1
-meas tran vout_at_release find v(VOUT) when v(xdut.RUN)=$&half rise=1
-meas tran vout_final avg v(VOUT) from=73u to=75u
-let last = length(time) - 1
-let code = 16*(v(CODE4)[last] gt half) + 8*(v(CODE3)[last] gt half) + 4*(v(CODE2)[last] gt half)
-+ + 2*(v(CODE1)[last] gt half) + (v(CODE0)[last] gt half)
-let vout_error = abs(vout_final - 2.5)*1e3
-let release_us = t_release*1e6
-echo "vout_error_mv = $&vout_error"
-echo "release_us = $&release_us"
-echo "code = $&code"
+let ibias = -i(vbias)
+linearize v(VOUT) v(xdut.RUN) ibias v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
+wrdata reenable.txt v(VOUT) v(xdut.RUN) ibias v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 .endc
 .end

@@ -6,8 +6,11 @@ Kilvane sequencer: logic through d_cosim, level shifters and a model comparator
 .csparam vlogic={vlogic}
 
 * Stand-in for the regulator: its level shifters, TG loads and a model OTA and comparator
-* The OTA integrates 13 nA per code of residual into 1 pF, so OUT moves 13 mV a code in the
-* one-cycle integration. It needs code v(target) to null, and the fixed half unit centres the residual.
+* The OTA integrates 6.5 nA per unit of differential residual into 1 pF. A code step moves one
+* unit from FOLD_B to FOLD_A, two units of differential current, so OUT moves 13 mV a code in
+* the one-cycle integration. The offset takes v(target) codes to null, not an integer. The half
+* unit adds to FOLD_B while RUN is low and to FOLD_A once it is high, so the search stops at
+* floor(target + 1/4) and leaves target - 1/4 - code, within half a step, while regulating.
 .subckt regulator VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
 + T4 T3 T2 T1 T0 CMP
 xls_en VIN VDDL GND EN EN_H ENB_H level_up
@@ -53,8 +56,9 @@ rbias IBIAS GND 100k
 rvout VOUT GND 1meg
 
 * model OTA output, preset to VMID and clamped 0.5 V either side
-bota GND OUTM i = 13n * (v(target) + 0.5 - 16*u(v(T4_H)-v(VIN)/2) - 8*u(v(T3_H)-v(VIN)/2)
-+ - 4*u(v(T2_H)-v(VIN)/2) - 2*u(v(T1_H)-v(VIN)/2) - u(v(T0_H)-v(VIN)/2))
+bota GND OUTM i = 6.5n * (2*v(target) + 0.5 - u(v(RUN_H)-v(VIN)/2)
++ - 2*(16*u(v(T4_H)-v(VIN)/2) + 8*u(v(T3_H)-v(VIN)/2) + 4*u(v(T2_H)-v(VIN)/2)
++ + 2*u(v(T1_H)-v(VIN)/2) + u(v(T0_H)-v(VIN)/2)))
 cout OUTM GND 1p
 spre OUTM VREF PRE_MID_H GND preset
 vclamp_hi CLAMP_HI VREF 0.5
@@ -82,17 +86,19 @@ vvin VIN 0 {vdd}
 vvddl VDDL 0 {vlogic}
 vvref VREF 0 1.27
 
-* clock, stopped from 64.2 us
+* clock, stopped from 95.2 us
 vclk_raw CLK_RAW 0 pulse(0 {vlogic} 0.5u 2n 2n 0.498u 1u)
-vclk_gate CLK_GATE 0 pwl(0 1 64.2u 1 64.21u 0)
+vclk_gate CLK_GATE 0 pwl(0 1 95.2u 1 95.21u 0)
 bclk CLK_SRC 0 v = v(CLK_RAW) * v(CLK_GATE)
 rclk CLK_SRC CLK 1k
 
-* enable: offset of +7 codes, off, -9 codes, off, then on without a clock
+* enable three times with offsets of 3.3, 15.5 and 27.8 codes, off, then on without a clock
+* The fractions pick both roundings: 3.3 and 15.5 give their floor, 27.8 gives 28.
 ven EN_SRC 0 pwl(0 0 2.23u 0 2.232u {vlogic} 31.37u {vlogic} 31.372u 0
-+ 33.61u 0 33.612u {vlogic} 64.6u {vlogic} 64.602u 0 65.4u 0 65.402u {vlogic})
++ 33.61u 0 33.612u {vlogic} 62.37u {vlogic} 62.372u 0 64.61u 0 64.612u {vlogic}
++ 95.6u {vlogic} 95.602u 0 96.4u 0 96.402u {vlogic})
 ren EN_SRC EN 1k
-vtarget target 0 pwl(0 23 32u 23 32.01u 7)
+vtarget target 0 pwl(0 3.3 32u 3.3 32.01u 15.5 63u 15.5 63.01u 27.8)
 
 * macro with pin loads
 xdut VIN VOUT 0 VREF IBIAS VDDL CLK EN READY CODE4 CODE3 CODE2 CODE1 CODE0 kilvane
@@ -110,8 +116,8 @@ save i(vvin) v(EN) v(READY) v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0)
 + v(xdut.xreg.run_h) v(xdut.xreg.pre_mid_h) v(xdut.xreg.pre_high_h) v(xdut.xreg.strobe_h)
 + v(xdut.xreg.t4_h) v(xdut.xreg.t3_h) v(xdut.xreg.t2_h) v(xdut.xreg.t1_h) v(xdut.xreg.t0_h)
 + v(xdut.run) v(xdut.pre_mid) v(xdut.strobe) v(xdut.t4) v(xdut.mil) v(xdut.xreg.mil_h)
-+ v(xdut.xreg.ss_byp_h) v(xdut.ss_byp) v(xdut.xreg.q) v(xdut.cmp)
-tran 20n 70u
++ v(xdut.xreg.ss_byp_h) v(xdut.ss_byp) v(xdut.xreg.q) v(xdut.cmp) v(target)
+tran 20n 101u
 
 * thresholds
 let high = vdd/2
@@ -122,26 +128,48 @@ let code_pins = 16*(v(CODE4) gt low) + 8*(v(CODE3) gt low) + 4*(v(CODE2) gt low)
 + + 2*(v(CODE1) gt low) + (v(CODE0) gt low)
 meas tran code_a find code_pins at=30u
 meas tran code_b find code_pins at=62u
-let code_error = max(abs(code_a - 23), abs(code_b - 7))
+meas tran code_c find code_pins at=93u
 echo "code_found = $&code_a"
 echo "code_found = $&code_b"
+echo "code_found = $&code_c"
+
+* each code against floor(target + 1/4), and the residual left while regulating
+meas tran target_a find v(target) at=30u
+meas tran target_b find v(target) at=62u
+meas tran target_c find v(target) at=93u
+let expected_a = floor(target_a + 0.25)
+let expected_b = floor(target_b + 0.25)
+let expected_c = floor(target_c + 0.25)
+let residual_a = target_a - 0.25 - code_a
+let residual_b = target_b - 0.25 - code_b
+let residual_c = target_c - 0.25 - code_c
+let code_error = max(max(abs(code_a - expected_a), abs(code_b - expected_b)), abs(code_c - expected_c))
+let residual_max = max(max(abs(residual_a), abs(residual_b)), abs(residual_c))
+echo "code_expected = $&expected_a"
+echo "code_expected = $&expected_b"
+echo "code_expected = $&expected_c"
+echo "residual_codes = $&residual_a"
+echo "residual_codes = $&residual_b"
+echo "residual_codes = $&residual_c"
 echo "code_error = $&code_error"
+echo "residual_max_codes = $&residual_max"
 
 * release and ready after EN
 meas tran en_a when v(EN)=$&low rise=1
 meas tran en_b when v(EN)=$&low rise=2
+meas tran en_c when v(EN)=$&low rise=3
 meas tran run_a when v(xdut.xreg.run_h)=$&high rise=1
 meas tran run_b when v(xdut.xreg.run_h)=$&high rise=2
+meas tran run_c when v(xdut.xreg.run_h)=$&high rise=3
 meas tran ready_a when v(READY)=$&low rise=1
 meas tran ready_b when v(READY)=$&low rise=2
-let t_release_a = (run_a - en_a)*1e6
-let t_release_b = (run_b - en_b)*1e6
-let ready_a_us = (ready_a - en_a)*1e6
-let ready_b_us = (ready_b - en_b)*1e6
-echo "t_release_us = $&t_release_a"
-echo "t_release_us = $&t_release_b"
-echo "ready_us = $&ready_a_us"
-echo "ready_us = $&ready_b_us"
+meas tran ready_c when v(READY)=$&low rise=3
+foreach run a b c
+  let t_release = (run_$run - en_$run)*1e6
+  let ready_us = (ready_$run - en_$run)*1e6
+  echo "t_release_us = $&t_release"
+  echo "ready_us = $&ready_us"
+end
 
 * level shifter delays, 50% to 50%
 meas tran s_in_r when v(xdut.strobe)=$&low rise=1
@@ -189,9 +217,9 @@ let left_on = (ready_left gt low) + (mil_left gt high) + (ss_left gt high) + (co
 echo "controls_left_on = $&left_on"
 
 * held without a clock
-meas tran run_held find v(xdut.xreg.run_h) at=69.9u
-meas tran ready_held find v(READY) at=69.9u
-meas tran pre_mid_held find v(xdut.xreg.pre_mid_h) at=69.9u
+meas tran run_held find v(xdut.xreg.run_h) at=100.9u
+meas tran ready_held find v(READY) at=100.9u
+meas tran pre_mid_held find v(xdut.xreg.pre_mid_h) at=100.9u
 let moved_no_clock = (run_held gt high) + (ready_held gt low) + (pre_mid_held gt high)
 echo "moved_without_clock = $&moved_no_clock"
 

@@ -1,4 +1,4 @@
-Kilvane loop gain at the pass gate
+Kilvane loop gain at the buffer input and at the pass gate
 .include $ROOT/circuits/regulator_core.sp
 
 * supplies and bench references
@@ -6,8 +6,9 @@ vin VIN 0 {vdd}
 vddl VDDL 0 {vlogic}
 vref VREFS 0 1.27
 rref VREFS VREF 1k
-ibias VIN IBIAS 2u
-ribias VIN IBIAS 10meg
+vbias VINB 0 {vdd}
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * regulating state, trim at mid code
 vrun RUN 0 {vlogic}
@@ -17,39 +18,84 @@ ven EN 0 {vlogic}
 vt4 T4 0 {vlogic}
 vzero ZERO 0 0
 
-* regulator with its pass gate opened for injection
+* regulator with its pass gate and buffer input opened for injection
 xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP
-+ GATE_BUF GATE_PASS regulator_core
++ GATE_BUF GATE_PASS OUT_AMP OUT_FOLLOW regulator_core
 
-* loop break, Middlebrook's double injection at the pass gate
-* the pass and sense gates and the hold switch are on the injected side
-vinj GATE_PASS GATE_BUF dc 0 ac {1-inject_current}
-iinj 0 GATE_PASS dc 0 ac {inject_current}
-.param inject_current=0
+* break at the buffer input, between OUT and the follower's gate
+* Every path of the regulation loop is cut here while the buffer's own sense loop stays closed.
+vinj_out OUT_FOLLOW OUT_AMP dc 0 ac {out_voltage}
+iinj_out 0 OUT_FOLLOW dc 0 ac {out_current}
 
-* output capacitor and load
+* break at the pass gate, the pass and sense gates and the hold switch on the injected side
+vinj_gate GATE_PASS GATE_BUF dc 0 ac {gate_voltage}
+iinj_gate 0 GATE_PASS dc 0 ac {gate_current}
+
+* output capacitor, load and output impedance probe
 cout VOUT COUT 10n
 resr COUT 0 10m
-iload VOUT 0 {iload}
+* The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
+* from a negative VOUT at the cold corner.
+bload VOUT 0 i = {iload} * tanh(v(VOUT) / 50m)
+iprobe 0 VOUT dc 0 ac {probe_current}
+
+.param out_voltage=1 out_current=0 gate_voltage=0 gate_current=0 probe_current=0
+
+* Start the operating point near regulation, because the wind-up detector's
+* high-gain node stops Newton's method at some crossings without it.
+.nodeset v(VOUT)=2.5 v(xdut.xbuf.WINDUP)=0
 
 .control
 set num_threads=1
 op
 let vout_dc = v(VOUT)
+let out_dc = v(OUT_AMP)
+let ibias_ua = -i(vbias)*1e6
 echo "vout_op_v = $&vout_dc"
+echo "out_op_v = $&out_dc"
+echo "ibias_ua = $&ibias_ua"
 
-* voltage injection
+* voltage injection at the buffer input
+echo "stability: buffer input, voltage"
+ac dec 20 10 100meg
+let tv = -v(OUT_AMP)/v(OUT_FOLLOW)
+
+* current injection at the buffer input
+echo "stability: buffer input, current"
+alterparam out_voltage=0
+alterparam out_current=1
+reset
+ac dec 20 10 100meg
+let ti = ac2.i(vinj_out)/(1 - ac2.i(vinj_out))
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+wrdata loopgain_out.txt tloop
+
+* voltage injection at the pass gate
+echo "stability: pass gate, voltage"
+alterparam out_current=0
+alterparam gate_voltage=1
+reset
 ac dec 20 10 100meg
 let tv = -v(GATE_BUF)/v(GATE_PASS)
 
-* current injection
-alterparam inject_current=1
+* current injection at the pass gate
+echo "stability: pass gate, current"
+alterparam gate_voltage=0
+alterparam gate_current=1
 reset
 ac dec 20 10 100meg
-let ti = ac2.i(vinj)/(1 - ac2.i(vinj))
+let ti = ac4.i(vinj_gate)/(1 - ac4.i(vinj_gate))
+let tloop = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+wrdata loopgain_gate.txt tloop
 
-* loop gain from both runs
-let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-wrdata loopgain.txt tloop
+* closed-loop output impedance against the capacitor's own
+echo "stability: output impedance"
+alterparam gate_current=0
+alterparam probe_current=1
+reset
+ac dec 20 10 100meg
+let zcap = 10m + 1/j(2*pi*frequency*10n)
+let zratio = v(VOUT)/zcap
+wrdata zout.txt zratio
 .endc
 .end

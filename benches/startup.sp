@@ -7,8 +7,8 @@ Kilvane start-up, calibration and load step
 vin VIN 0 {vdd}
 vbias VINB 0 {vdd}
 vddl VDDL 0 {vlogic}
-ibias VINB IBIAS 2u
-ribias VINB IBIAS 10meg
+* The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
+bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * reference through its buffer's output resistance
 vref VREFS 0 1.27
@@ -37,6 +37,10 @@ resr COUT 0 10m
 vload LOAD 0 pwl(0 0.01 60u 0.01 61u 10)
 bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 
+* Start the comparator's latch in one state, as a real power-up leaves it.
+* A plain DC solution can leave the latch at its metastable point with EN low.
+.ic v(xdut.xreg.xcore.q)=0 v(xdut.xreg.xcore.qb)={vdd}
+
 .control
 * Give the floating nodes of the disabled macro a path to ground so the
 * operating point converges; 1 TOhm draws picoamperes, far below leakage.
@@ -44,7 +48,10 @@ option rshunt=1e12
 set num_threads=1
 tran 10n 115u
 let ivin = -i(vin)
-linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.xcore.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
-wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.xcore.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
+meas tran ibias avg i(vbias) from=55u to=59u
+let ibias_ua = -ibias*1e6
+echo "ibias_ua = $&ibias_ua"
+linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
+wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
 .endc
 .end

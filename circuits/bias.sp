@@ -17,4 +17,9 @@ xdp VBP VBP VIN VIN sg13_hv_pmos w=4u l=2u ng=1
 * VBN to GND and VBP to VIN, so every mirror is off while EN is low
 xoffn VBN ENB_H GND GND sg13_hv_nmos w=1u l=0.5u ng=1
 xoffp VBP EN_H VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
+
+* sink the bias pin while EN is low
+* The source outside then keeps its compliance, with the pin within tens of
+* millivolts of ground instead of charging to its own supply.
+xsink IBIAS ENB_H GND GND sg13_hv_nmos w=1u l=1u ng=1
 .ends bias

@@ -70,4 +70,10 @@ xl29 L28 L29 GND rppd w=4u l=24.4u
 xl30 L29 L30 GND rppd w=4u l=24.4u
 xl31 L30 L31 GND rppd w=4u l=24.4u
 xl32 L31 GND GND rppd w=4u l=24.4u
+
+* feed-forward capacitor across the upper string, 2 pF
+* The strings' own 0.55 pF to substrate and INP's gate put a pole near 12 MHz on FB.
+* Cff cancels it and gives about 15 degrees of lead between 1.6 and 3 MHz, where the 10 mA
+* crossover lies, and does nothing at the light-load crossover.
+xff VOUT FB cap_cmim w=36.4u l=36.4u
 .ends divider

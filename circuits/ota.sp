@@ -36,12 +36,14 @@ xcaspb OUT CASP LOADB VIN sg13_hv_pmos w=8u l=2u ng=2
 xsinkfeed SINK VBP VIN VIN sg13_hv_pmos w=2.5u l=2u ng=1
 xsinkdiode SINK SINK GND GND sg13_hv_nmos w=4u l=8u ng=1
 
-* NMOS cascode bias, 1.2 uA
+* NMOS cascode bias, 1.0 uA from half a PMOS unit
 * A cascode replica over a long device in triode holds the folding nodes near 0.4 V.
-* The triode drop rises when hot, as the sinks' Vdsat does.
+* The triode drop rises when hot, as the sinks' Vdsat does. The 16 um triode length is
+* two 8 um devices in series, inside the hv models' valid range.
 xcasnfeed CASN VBP VIN VIN sg13_hv_pmos w=2u l=2u ng=1
 xcasnreplica CASN CASN CASNLOW GND sg13_hv_nmos w=4u l=2u ng=1
-xcasnlow CASNLOW CASN GND GND sg13_hv_nmos w=1.25u l=16u ng=1
+xcasnlow1 CASNLOW CASN CASNMID GND sg13_hv_nmos w=1.25u l=8u ng=1
+xcasnlow2 CASNMID CASN GND GND sg13_hv_nmos w=1.25u l=8u ng=1
 
 * PMOS cascode bias, as the NMOS one
 xcaspfeed CASP VBN GND GND sg13_hv_nmos w=1u l=2u ng=1

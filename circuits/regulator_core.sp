@@ -1,6 +1,6 @@
 * Kilvane regulator core
 .subckt regulator_core VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
-+ T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS
++ T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS OUT OUT_FOLLOW
 
 * control level shifters
 xlsen VIN VDDL GND EN EN_H ENB_H level_up
@@ -21,7 +21,7 @@ xbias VIN GND IBIAS EN_H ENB_H VBN VBP bias
 
 * error amplifier and trim
 xota VIN GND INP INN OUT FOLD_A FOLD_B VBN VBP ota
-xtrim VIN GND FOLD_A FOLD_B T4_H T3_H T2_H T1_H T0_H TB4_H TB3_H TB2_H TB1_H TB0_H VBN VBP trim_dac
+xtrim VIN GND FOLD_A FOLD_B T4_H T3_H T2_H T1_H T0_H TB4_H TB3_H TB2_H TB1_H TB0_H RUN_H RUNB_H VBN VBP trim_dac
 
 * calibration switches and soft start
 xcal VIN GND VREF FB INP INN OUT CMP_IN LAG VBN VBP RUN_H RUNB_H PRE_MID_H PRE_MIDB_H
@@ -35,13 +35,14 @@ xlsq VIN VDDL GND Q CMP level_down
 xcomp VIN GND OUT VOUT LAG VREF RUN_H RUNB_H MIL_H MILB_H compensation
 
 * power stage
-xbuf VIN GND OUT GATE_BUF SENSE RUN_H VBP buffer
+xbuf VIN GND OUT_FOLLOW GATE_BUF SENSE RUN_H VBN VBP buffer
 xpass VIN GATE_PASS VOUT SENSE RUN_H pass_device
 xdiv VOUT FB GND divider
 
-* wire loads, estimated at 0.15 fF/um of Metal2 with fringe
-* GATE: 400 um across the pass array; OUT: 80 um; FB: 150 um; VOUT: 600 um of wide bus
-cwgate GATE_PASS GND 60f
+* wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe
+* GATE: 500 um across the pass array; OUT: 80 um from the drawn OTA to the buffer and
+* compensation; FB: 150 um; VOUT: 600 um of wide bus
+cwgate GATE_PASS GND 75f
 cwout OUT GND 12f
 cwfb FB GND 22f
 cwvout VOUT GND 200f

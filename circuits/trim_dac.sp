@@ -1,5 +1,5 @@
 * Kilvane trim DAC
-.subckt trim_dac VIN GND FOLD_A FOLD_B T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 VBN VBP
+.subckt trim_dac VIN GND FOLD_A FOLD_B T4 T3 T2 T1 T0 TB4 TB3 TB2 TB1 TB0 RUN RUNB VBN VBP
 
 * reference, 0.5 uA
 * Four VBN units in series act as one 2/8 device, a quarter of the bias current.
@@ -62,7 +62,11 @@ xunit0_1 BIT0 UNIT VIN VIN sg13_hv_pmos w=1u l=8u ng=1
 xsteera0 FOLD_A TB0 BIT0 VIN sg13_hv_pmos w=1u l=0.5u ng=1
 xsteerb0 FOLD_B T0 BIT0 VIN sg13_hv_pmos w=1u l=0.5u ng=1
 
-* fixed half unit into FOLD_B, two units in series
-xhalf1 HALF UNIT VIN VIN sg13_hv_pmos w=1u l=8u ng=1
-xhalf2 FOLD_B UNIT HALF VIN sg13_hv_pmos w=1u l=8u ng=1
+* half unit, two units in series
+* Steered into FOLD_B through the search and into FOLD_A once RUN rises, so the
+* search's residual of 0 to +1 code step is moved by half a step to centre on zero.
+xhalf1 HALFM UNIT VIN VIN sg13_hv_pmos w=1u l=8u ng=1
+xhalf2 HALF UNIT HALFM VIN sg13_hv_pmos w=1u l=8u ng=1
+xsteerah FOLD_A RUNB HALF VIN sg13_hv_pmos w=1u l=0.5u ng=1
+xsteerbh FOLD_B RUN HALF VIN sg13_hv_pmos w=1u l=0.5u ng=1
 .ends trim_dac

@@ -77,3 +77,38 @@ proc loopgain::margins {rows} {
     return [dict create pm_deg [lindex $worst 1] ugf_hz [lindex $worst 0] \
         phase_lf_deg $p0 gain_lf_db [expr {20.0 * log10($m0)}] crossings [llength $crossings]]
 }
+
+# smaller margin of the two breaks, with each break's own figures
+# The break at the buffer input leaves the buffer's sense loop closed, and the
+# one at the pass gate opens it too, so each can read the higher margin.
+proc loopgain::both {buffer_rows gate_rows} {
+    set buffer [loopgain::margins $buffer_rows]
+    set gate [loopgain::margins $gate_rows]
+    set figures [dict create]
+    foreach {label result} [list buffer $buffer gate $gate] {
+        dict set figures pm_${label}_deg [dict get $result pm_deg]
+        dict set figures ugf_${label}_hz [dict get $result ugf_hz]
+        dict set figures crossings_${label} [dict get $result crossings]
+    }
+    set worst [expr {[dict get $buffer pm_deg] <= [dict get $gate pm_deg] ? $buffer : $gate}]
+    dict set figures pm_deg [dict get $worst pm_deg]
+    dict set figures ugf_hz [dict get $worst ugf_hz]
+    dict set figures phase_lf_deg [dict get $buffer phase_lf_deg]
+    dict set figures gain_lf_db [dict get $buffer gain_lf_db]
+    return $figures
+}
+
+# largest magnitude of a complex ratio and its frequency
+proc loopgain::peak {rows} {
+    set best -1.0
+    set where 0.0
+    foreach row $rows {
+        lassign $row frequency real imaginary
+        set magnitude [expr {hypot($real, $imaginary)}]
+        if {$magnitude > $best} {
+            set best $magnitude
+            set where $frequency
+        }
+    }
+    return [dict create zout_peak_ratio $best zout_peak_hz $where]
+}

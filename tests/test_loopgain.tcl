@@ -91,3 +91,28 @@ harness::check "a garbled table fails" {
     harness::fails [list loopgain::read_table $path] "*fields*"
     file delete $path
 }
+
+harness::check "the smaller margin of the two breaks, in either order" {
+    set low [two_pole 1000.0 1e3 5e5]
+    set high [two_pole 1000.0 1e3 1e6]
+    lassign [two_pole_margin 1000.0 1e3 5e5] frequency margin
+    set result [loopgain::both $low $high]
+    harness::near [dict get $result pm_deg] $margin 0.2 "margin, buffer break worse"
+    harness::near [dict get $result pm_buffer_deg] $margin 0.2 "buffer margin"
+    harness::near [expr {[dict get $result ugf_hz] / $frequency}] 1.0 0.01 "crossover of the worse break"
+    set result [loopgain::both $high $low]
+    harness::near [dict get $result pm_deg] $margin 0.2 "margin, gate break worse"
+    harness::near [dict get $result pm_gate_deg] $margin 0.2 "gate margin"
+    if {[dict get $result pm_buffer_deg] <= [dict get $result pm_gate_deg]} {
+        error "the buffer margin should be the larger one here"
+    }
+}
+
+harness::check "the output impedance's peak and its frequency" {
+    set rows [polar_rows {{1e3 1.0 0} {1e4 1.2 -10} {1e5 2.0 -40} {1e6 0.5 -80}}]
+    set result [loopgain::peak $rows]
+    harness::near [dict get $result zout_peak_ratio] 2.0 1e-9 "peak ratio"
+    harness::near [dict get $result zout_peak_hz] 1e5 1e-6 "peak frequency"
+    set result [loopgain::peak [lreverse $rows]]
+    harness::near [dict get $result zout_peak_ratio] 2.0 1e-9 "peak ratio, reversed"
+}
