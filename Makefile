@@ -9,7 +9,7 @@ STARTUP_RUN := build/signoff/kilvane.sim.startup/spec/startup/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test sim startup layout layout-plot signoff check lock clean
+.PHONY: all rtl test sim startup layout layout-plot crossings signoff check lock clean
 
 all: rtl
 
@@ -50,6 +50,10 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 # plot both layouts for the documents
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
+
+# each block's shortest bench at the corner crossings, recorded in doc/crossings.rst
+crossings: rtl layout
+	tclsh scripts/crossings.tcl doc/crossings.rst
 
 # every configuration, whole
 signoff: rtl layout

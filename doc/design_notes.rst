@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a failure met while the regulator was built, with its cause and the change
-that removed it, or the reason it stays open. Figures are from the schematic and name the
-bench and corner of the ``signoff sim`` run that showed them.
+that removed it, or the reason it stays open. Figures name the bench and corner of the
+``signoff sim`` run that showed them, and are from the schematic unless they say that the
+OTA and trim DAC were extracted from their layouts.
 
 Light-load margin at ff_hot
 ---------------------------
@@ -68,7 +69,189 @@ Operating points reached by the transient fallback
 
 In the ``make check`` run of commit 4151bfe, ngspice reached the operating point only
 through its transient fallback in five ``startup`` runs (ff_hot, mismatch samples 5, 6, 8,
-11 and 17) and at 22 points of the ``offset_trim`` DC sweep at ss_cold. Every run went on
-to meet its rows, but a latch left metastable by such a start is not exercised the way a
-real one is. ``disabled`` and ``reenable`` already start the comparator's latch from an
-initial condition; ``startup`` and ``iq`` do not yet, and this stays open.
+11 and 17) and at 22 points of the ``offset_trim`` DC sweep at ss_cold. ``startup`` and
+``iq`` now start the comparator's latch from an initial condition, as ``disabled`` and
+``reenable`` already did. In ``offset_trim`` the sweep at code 31 moves OUT by about 1 V
+for each 100 uV step, and Newton's method ran out of iterations at 17 points. The deck
+sets ``itl2=500`` in the netlist, because ``reset`` drops an option set in the control
+section. Every deck still starts its operating point with gmin stepping, and some at
+ff_hot with source stepping. The first Newton step of the hv models jumps far from a zero
+start, as a single hv NMOS diode fed with 2 uA shows. Both steppings end at the nominal
+gmin, so these are true DC solutions.
+
+Loop margin at the buffer input
+-------------------------------
+
+The stability bench first opened the loop at the pass gate, with the sense copy on the
+injected side. That also opens the buffer's own sense loop, whose flat gain props up the
+phase, and it read 80 to 96 degrees at 10 mA. The bench now opens the loop a second time at
+the buffer's input, between OUT and the follower's gate, where every path of the
+regulation loop is cut and the sense loop stays closed, and ``pm_deg`` is the smaller of
+the two margins. On the landed circuit the buffer-input break gave 48.3 degrees at tt,
+45.0 at ss_cold, 53.3 at ff_hot and 43.8 at ss, 3.6 V, -40 C, all at 10 mA, with 10 MOhm
+already gone from beside the bias source (``stability``, ``signoff sim`` at each corner).
+
+The phase lost at the 10 mA crossover was taken apart at ss_cold (1.94 MHz) by breaking
+the voltage ratio at the buffer input into three stages (a probe deck, run with Cc at
+2.9 pF). The buffer cost 3.4 degrees and the output capacitor 89.3 degrees. The error
+amplifier path cost 33.4 degrees: 9.5 from a pole on FB near 12 MHz, set by the divider
+strings' own 0.55 pF to substrate and INP's gate, and 24 from OUT's node, where the Miller
+branch forms a lag doublet (a pole at 1/(2 pi (Rp + Rz) Cc), near 450 kHz, and a zero at
+1/(2 pi Rz Cc), near 1.25 MHz) across the 1 mA and 10 mA crossovers. OUT's own
+capacitance, about 60 fF beside Cc, adds only a few degrees.
+
+Each attempt below was run with ``signoff sim signoff/kilvane.toml stability`` at tt,
+ss_cold, ff_hot, ss_cold at 3.6 V (the worst crossing) and ff_hot at 2.9 V, on the
+schematic. Figures are the buffer-input margin in degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - 10 mA, tt / ss_cold / ff_hot / ss 3.6 V
+     - 10 uA, ff_hot
+     - Outcome
+   * - Cc from 0.85 to 2.9 pF
+     - 61.6 / 52.6 / 65.1 / 51.1
+     - 50.7
+     - The doublet moves onto the light-load crossover; dropped
+   * - Cff of 1 pF across the upper divider string
+     - 57.8 / 58.9 / 59.3 / 58.1
+     - 54.2
+     - Kept, as a lead near the 10 mA crossover
+   * - Cff of 2 pF
+     - 62.6 / 59.5 / 63.6 / 58.3
+     - 54.5
+     - Kept
+   * - Rp from 246 to 297 kOhm (rhigh 210 um)
+     - 60.2 / 56.7 / 59.8 / 55.5
+     - 61.2
+     - Light load gains, 10 mA loses
+   * - Rp of 271 kOhm (rhigh 192 um)
+     - 61.3 / 58.0 / 61.6 / 56.8
+     - 58.1
+     - Kept; supply rejection still 28.4 dB at 2.9 V and 105 C
+   * - Cc's whole return moved to VIN (see the next note)
+     - 53.3 / 53.7 / 49.2 / no operating point
+     - 57.3
+     - Dropped
+   * - Cc split, half to VOUT and half to VIN, pass device 5 mm
+     - 57.6 / 55.8 / 55.6 / 54.8
+     - 57.7
+     - Kept
+
+With the OTA and trim DAC extracted, the same bench gives 56.2 degrees at tt, 54.2 at
+ss_cold, 54.7 at ff_hot and 53.0 at ss, 3.6 V, -40 C, all at 10 mA, and 57.6 at ff_hot and
+10 uA. The pass-gate break reads 86 to 112 degrees at 1 and 10 mA. The stretch row of
+60 degrees stays missed at 10 mA, because the lead of Cff cannot grow without raising the
+10 mA crossover at ss_cold (2.8 MHz with 3 pF, 50.0 degrees), and a larger Cc returned to
+VOUT costs the light-load margin and the supply rejection.
+
+Supply rejection at 2.9 V and 105 C
+-----------------------------------
+
+``psrr`` gave 28.4 dB at ss, 2.9 V and 105 C (``signoff sim`` at that crossing). At 10 mA
+the pass device has 0.40 V across it and its output conductance is 1.55 mS against 0.35 mS
+at 3.6 V, with a gm of 66 mS. That was not the main path. At 100 kHz the pass gate must
+follow VIN to within about 1% to keep the pass current still, and OUT follows VIN through
+Rp while the Miller branch, returned to VOUT, pulls it towards the quiet output. With
+Cc's reactance of 1.87 MOhm against Rp of 270 kOhm, the gate followed VIN with an error
+near 8%, which the loop gain of about 25 at 100 kHz reduced to the measured ripple.
+Widening the pass device from 4 to 6 mm gave only 29.1 dB. Returning Cc wholly to VIN gave
+40.3 dB but cost up to 12 degrees at 10 mA, because the direct path from VOUT into OUT
+carries phase at the crossover. Half of Cc now returns to VOUT and half to VIN (both halves
+to VREF in calibration), and the pass device is 5 mm: 32.4 dB at ss, 2.9 V and 105 C, and
+32.3 dB at ff_hot and 2.9 V on the schematic; 32.1 and 32.1 dB with the OTA extracted.
+
+Cold operating point at 10 mA with the OTA extracted
+----------------------------------------------------
+
+With the OTA extracted, ``stability`` at ss_cold and 10 mA found no operating point. Gmin
+and source stepping failed, the transient fallback stopped with a time step too small,
+and every node read nan. The bench's ideal 10 mA load pulled VOUT below ground in Newton's
+first steps, where the extracted OTA's mirror node diverged. The load in ``stability``,
+``psrr``, ``dropout``, ``loadstep`` and ``release`` now fades out below 0.1 V, as a real
+load does, which leaves its small-signal value unchanged. The same run then converged in
+17 s. ``stability`` and ``release`` also set VOUT and the wind-up detector's node as
+nodesets, which the schematic needed at ss, 3.6 V, -40 C.
+
+Load release
+------------
+
+At ff_hot a 10 mA to 10 uA release with a 1 us edge peaked at 2.679 V, OUT and the lag
+node wound up to 3.50 and 3.48 V, and VOUT then dipped to 2.427 V and took 79 us to settle
+within 1% (``release``, ``signoff sim`` at ff_hot). The buffer's drain return now has a
+diode, and a twentieth of the follower's current is compared with a fixed current. When
+the follower falls below the threshold, GATE is at VIN and the pass device off, and a
+small NMOS clamp, on only while RUN is high, holds OUT there. While regulating the clamp
+draws about 10 pA (ff_hot, 10 uA, op of ``stability``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (ff_hot, 1 us edge)
+     - Peak (V)
+     - OUT peak (V)
+     - Dip (V)
+     - Time to 1% (us)
+   * - No clamp
+     - 2.679
+     - 3.500
+     - 2.427
+     - 79.4
+   * - Clamp at 5 uA of follower current
+     - 2.680
+     - 3.146
+     - 2.450
+     - 72.2
+   * - Clamp at 10 uA
+     - 2.680
+     - 3.059
+     - 2.458
+     - 69.5
+
+The peak is set by the 10 mA crossover, 1.1 MHz at ff_hot, since the pass device cannot
+sink current. The overshoot is then discharged only by the light load and the divider's
+25 uA, 44 us at ff_hot before any dip. Both release rows stay listed with these figures.
+The clamp threshold sits where the follower still carries 10 uA, so at OUT = VIN - 0.8 V
+at ff_hot it stays off; ``offset_trim`` now loads OUT with the whole buffer to show that in
+``gain_db_high``.
+
+Stress on the wind-up detector
+------------------------------
+
+The first detector's current source had 3.59 V from source to drain at ff_hot while
+conducting 0.57 uA, above the 3.3 V that the kit's hv model files allow (``stress`` at
+ff_hot). A PMOS cascode with its gate on VBN now takes most of it. The largest steady
+drain-source voltage of a conducting device is 3.17 V at 10 uA (the OTA's sink feed) and
+2.88 V at 10 mA (the sense copy).
+
+Layout of the OTA and trim DAC
+------------------------------
+
+The first layouts failed these rules in the kit's deck, and each was mended in the
+layout script:
+
+- M3.d, minimum Metal3 area: a trunk that met only one track was a 0.3 um square. Each
+  trunk now runs 0.6 um past its top via, which also leaves room for the label.
+- TGO.f, ThickGateOx width: the kit's ring diffusion is 0.3 um wide, and the thick oxide
+  grown over it only 0.84 um. The ring diffusion is drawn 0.4 um wide.
+- NW.e1, NWell enclosure of the tie: after the previous fix the well grew only 0.77 um
+  beyond the ring's centre line. NWell is painted 0.85 um beyond it.
+- LU.a in the 60 um tall DAC well: two tie rungs across the well keep every PMOS within
+  20 um of a tie.
+- Magic reported problems while writing GDS where a ring was narrower than the device
+  inside it.
+- FOLD_A and FOLD_B coupled by 17.7 fF where their tracks ran side by side. A GND track
+  between them brings it to 2.0 fF.
+
+Magic exits 0 after a script error, so the Makefile deletes each GDS before drawing it and
+fails when it is missing afterwards.
+
+Wide-line spacing between two wide lines
+----------------------------------------
+
+The first wide-line measure took each metal against its own wide part with KLayout's
+default shielding, and found no marker for two 0.5 um Metal1 lines 0.20 um apart. The
+wide parts' edges lie on the metal's own edges, which shield them from the neighbour.
+The measure now runs unshielded, and a test with two wide lines covers it.

@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation
 against the specification. Each finding below carries the worst case that showed it, the
 change made and the bench that now covers it. A second reading of the plan gave three more
-cases (S1 to S3). Figures are from the schematic at the corner named. Unless a row names
-the ``make check`` run whose table the README holds, they come from ``signoff sim`` runs of
-one bench at one corner on the circuits of commit 4151bfe; the figures that CI judges came
-out the same in that ``make check`` run.
+cases (S1 to S3). Rows R1, R2, R9, R11 and S3 give the figures of the circuits as they
+now stand, from the runs described under the review of the first landing below. The
+other rows' figures are from the schematic at the corner named, from ``signoff sim`` runs
+of one bench at one corner on the circuits of commit 4151bfe, unless a row names the
+``make check`` run.
 
 Findings
 --------
@@ -26,17 +27,17 @@ Findings
        zero, where the loop has two integrators, so the margin is near 40 degrees.
      - serious
      - A 100 kOhm divider keeps at least 35 uA in the pass device, and the lag zero sits
-       near 15 kHz (Rp raised from 200 to 260 kOhm after the first run, see the design notes).
-     - ``stability`` at iload 1e-5: 58.4 degrees at ff_hot, 71.0 at ss_cold, 75.2 at tt
-       (``signoff sim``, schematic). Met; the 60 degree stretch row is missed at ff_hot.
+       near 15 kHz (Rp of 271 kOhm, see the design notes).
+     - ``stability`` at iload 1e-5, both breaks: 57.6 degrees at ff_hot, 68.1 at
+       ss_cold, 72.8 at tt. Met; the 60 degree stretch row is missed at 10 mA (C1).
    * - R2
      - 10 mA: a follower at 30 uA puts the gate pole at 4 to 6 MHz, beside OUT's and the
        feedback node's poles, for a margin as low as 17 degrees.
      - serious
      - The buffer's load is 20 uA plus a mirror of the 1:100 sense copy, Rz is about
        150 kOhm, the divider is 100 kOhm, and the comparator leaves OUT while regulating.
-     - ``stability`` at iload 1e-2: 96.2 degrees at ff_hot, 79.9 at ss_cold, 90.5 at tt.
-       Met.
+     - ``stability`` at iload 1e-2: 86 to 112 degrees at the pass gate, but 54.2 to
+       56.2 at the buffer input, which C1 found. Met.
    * - R3
      - ff_hot, 10 uA: the pass device leaks about 100 uA, so GATE must reach VIN - 0.1 V
        and OUT sits 1.5 V above the level at which the OTA was nulled.
@@ -85,8 +86,9 @@ Findings
    * - R9
      - ff_hot, 3.6 V: full-swing drivers put 3.6 V across hv gates rated for 3.3 V.
      - moderate
-     - A gate_rails block from the second milestone.
-     - Not built. gate_rails and the stress bench are listed in ``signoff/pending``.
+     - Revised by C8: no gate_rails block, since the 3.6 V supply also appears across the
+       pass device and every open switch however the gates are driven.
+     - ``stress`` prints the largest gate-source voltage (3.6 V at ff_hot); see C8.
    * - R10
      - Any corner: with the reference on INP and FB on INN the loop is positive feedback,
        and the output stays at 0 V.
@@ -100,7 +102,8 @@ Findings
      - serious
      - OUT's own capacitance held to 0.15 pF: the comparator is switched off OUT while
        regulating and the follower is 20 um wide.
-     - ``psrr``: 32.6 dB at tt, 32.6 at ss_cold, 31.9 at ff_hot. Met.
+     - ``psrr``: 37.2 dB at tt, 37.1 at ss_cold, 36.3 at ff_hot, and 32.1 dB at 2.9 V and
+       105 C (C2). Met.
    * - S1
      - EN low, 3.6 V, ff_hot: if the hold switch's gate rail depends on a bias that EN
        turns off, the hold lets go, GATE sags and VOUT climbs.
@@ -123,6 +126,105 @@ Findings
      - Stability opened at FB leaves the Miller path closed and reads about 11 degrees
        more margin than the whole loop has.
      - moderate
-     - The loop is broken at the pass gate, with the sense copy and the hold switch on the
-       pass side, by voltage and current injection, so every feedback path is included.
-     - ``stability`` breaks the loop between the buffer's output and the pass gate. Fixed.
+     - The loop is broken at the pass gate and at the buffer's input (C1), by voltage and
+       current injection, so every feedback path is included.
+     - ``stability`` prints both margins; see C1.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as netlists and benches and simulated at seven corner
+crossings, with a second loop break, the closed-loop output impedance, a load release and
+EN and clock faults. Its findings are C1 to C12. Unless a row says otherwise, its figures
+are from ``signoff sim`` runs of one bench at one corner with the OTA and trim DAC
+extracted from their layouts, on the circuits of the commit that the README's table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - C1
+     - 10 mA: opened at the pass gate, the bench also opened the buffer's sense loop and
+       read 80 to 96 degrees where the regulation loop had 44 to 52.
+     - serious
+     - ``stability`` also opens the loop at the buffer's input and judges the smaller
+       margin; it prints both, each crossover and the output impedance's peak over the
+       capacitor's own. A 2 pF feed-forward capacitor across the upper divider string,
+       Rp of 271 kOhm and the split Miller return of C2 (see the design notes).
+     - ``stability`` at 10 uA to 10 mA: least 54.2 degrees at ss_cold and 54.7 at ff_hot
+       (10 mA), 56.2 at tt. Met; the 60 degree stretch row is missed.
+   * - C2
+     - 2.9 V, 105 C, 10 mA: 28.3 to 28.8 dB at 100 kHz.
+     - serious
+     - Half of Cc returns to VIN, so OUT and the pass gate follow supply ripple; the pass
+       device is 5 mm.
+     - ``psrr`` at 2.9 V and 105 C, the project's row ``psrr_hot_low_supply``: 32.1 dB at
+       ss and ff, 32.3 at tt. Met.
+   * - C3
+     - Every corner: the fixed half unit was nulled with the offset and every corner
+       regulated low.
+     - moderate
+     - The half unit is steered by RUN, into FOLD_B in calibration and FOLD_A while
+       regulating; the sequencer bench's model uses two units a code and targets 3.3, 15.5
+       and 27.8.
+     - ``startup``: 2.4995 V at tt, 2.4960 at ss_cold, 2.4984 at ff_hot. ``sequencer``:
+       codes 3, 15 and 28 as expected, residuals within 0.45 of a code. Met.
+   * - C4
+     - EN low: the IBIAS pin rose to 13.4 V.
+     - moderate
+     - An hv NMOS driven by ENB_H sinks IBIAS while EN is low.
+     - ``disabled`` prints ``ibias_pin_v``: 6.7 mV at tt, 7.9 mV at ff_hot. Met.
+   * - C5
+     - offset_trim, psrr and reenable picked worsts or computed figures in the deck, with
+       no tests.
+     - moderate
+     - The decks write raw values and Tcl post scripts compute the figures.
+     - ``make test``: offset, rejection and reenable tests with known answers, both
+       orders and garbled input. Fixed.
+   * - C6
+     - The Tcl test judges the Icarus bench's failure count, which is the locked logic row.
+     - moderate
+     - Goes with the logic bench.
+     - Open, listed in ``signoff/pending`` as ``review_C6``.
+   * - C7
+     - ff_hot, 10 mA to 10 uA: 2.669 V peak, OUT wound up near VIN, a dip to 2.424 V, 77 us
+       to 1%.
+     - serious
+     - A wind-up clamp on OUT, driven by a twentieth of the follower's current and on only
+       while RUN is high; the ``release`` bench with 1 us and 100 ns edges and two own rows.
+     - ``release`` at ff_hot: OUT's peak 3.06 V, dip 2.458 V, but the peak of 2.68 to
+       2.70 V and 70 to 72 us to 1% stay missed and are listed. ``offset_trim`` with the
+       clamp attached: ``gain_db_high`` at OUT = VIN - 0.8 V in the README's run.
+   * - C8
+     - The 3.6 V supply stands across the pass device and every open switch, and the
+       conducting follower had 3.5 V.
+     - moderate
+     - gate_rails dropped. A diode in the follower's drain return; a cascode on the wind-up
+       detector's current source. The ``stress`` bench.
+     - ``stress`` at ff_hot, the project's row ``stress``: 3.17 V at 10 uA, 2.88 V at 10 mA,
+       largest gate-source voltage 3.6 V. Met.
+   * - C9
+     - Comments gave Rp as 200 kOhm and the NMOS cascode bias as 1.2 uA.
+     - minor
+     - Comments corrected (Rp of 271 kOhm, 1.0 uA).
+     - Reading. Fixed.
+   * - C10
+     - A 16 um hv NMOS, beyond the models' 10 um.
+     - minor
+     - Two 8 um devices in series.
+     - Reading; ``offset_trim`` ``gain_db``. Fixed.
+   * - C11
+     - 10 MOhm beside every bench's 2 uA source added 0.19 to 0.30 uA.
+     - moderate
+     - Resistors deleted; the source loses its current within 0.2 V of its supply.
+     - Every bench that a row judges prints ``ibias_ua`` (2.0). Fixed.
+   * - C12
+     - 42.5 degrees at ss, 3.6 V, -40 C and 10 mA, outside the three corners.
+     - serious
+     - The project's row ``phase_margin_cold_high_supply`` at 3.6 V and -40 C at every corner.
+     - ``stability`` at that crossing: 53.0 degrees at ss_cold and 10 mA. Met.

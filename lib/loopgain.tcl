@@ -1,35 +1,11 @@
 # Loop-gain margins
+source [file join [file dirname [info script]] post.tcl]
+
 namespace eval loopgain {}
 
 # read frequency, real and imaginary columns written by wrdata
 proc loopgain::read_table {path} {
-    if {![file readable $path]} {
-        error "loop-gain table $path is missing"
-    }
-    set channel [open $path r]
-    set rows {}
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            close $channel
-            error "line $number of $path has [llength $fields] fields, not 3"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $channel
-                error "line $number of $path holds '$field', not a number"
-            }
-        }
-        lappend rows $fields
-    }
-    close $channel
-    if {[llength $rows] < 2} {
-        error "loop-gain table $path has fewer than two points"
-    }
-    return $rows
+    return [post::read_rows $path 3]
 }
 
 # phase margin, crossover and low-frequency phase

@@ -85,7 +85,7 @@ harness::check "a missing table fails" {
 
 harness::check "a garbled table fails" {
     set path [harness::table {{1e3 1.0 0.0} {2e3 abc 0.0}}]
-    harness::fails [list loopgain::read_table $path] "*not a number*"
+    harness::fails [list loopgain::read_table $path] "*not a finite number*"
     file delete $path
     set path [harness::table {{1e3 1.0} {2e3 0.5 0.0}}]
     harness::fails [list loopgain::read_table $path] "*fields*"
