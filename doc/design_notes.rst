@@ -61,8 +61,11 @@ Comparator offset
 The comparator's offset is 3.0 mV sigma (20 samples at tt, block bench). It is divided by
 the OTA's one-cycle integration, which moves OUT about 13 mV per trim LSB, so 3 sigma is
 about 0.7 LSB, or 1.8 mV at VOUT, against the 0.6 mV that the output error budget gives to
-the comparator. It stays open. It shows in the output error over the mismatch samples,
-which the specification's mismatch row judges.
+the comparator. Every mismatch sample of ``startup`` draws the comparator's offset with
+the rest, and over the 20 samples at ss_cold and at ff_hot the output error was at most
+4.80 mV (ss_cold, sample 17) against the specification's 10 mV, in the ``make check`` run
+that the README's table names. The budget share is exceeded, but the row holds with
+5.2 mV to spare, so the comparator is left as it is.
 
 Operating points reached by the transient fallback
 --------------------------------------------------
@@ -213,9 +216,16 @@ draws about 10 pA (ff_hot, 10 uA, op of ``stability``).
 The peak is set by the 10 mA crossover, 1.1 MHz at ff_hot, since the pass device cannot
 sink current. The overshoot is then discharged only by the light load and the divider's
 25 uA, 44 us at ff_hot before any dip. Both release rows stay listed with these figures.
-The clamp threshold sits where the follower still carries 10 uA, so at OUT = VIN - 0.8 V
-at ff_hot it stays off; ``offset_trim`` now loads OUT with the whole buffer to show that in
-``gain_db_high``.
+The clamp threshold sits where the follower still carries 10 uA. ``offset_trim`` now
+loads OUT with the whole buffer, clamp included, and at OUT = VIN - 0.8 V at ff_hot the
+gain is 76.6 dB (``gain_db_high``, ``make check`` run). At 2.9 V on slow silicon the
+follower is already cut off below VIN - 0.8 V (GATE reaches VIN near OUT = 1.95 V at
+ss_cold), so the clamp acts there as intended and the same figure reads 49.7 dB at ss_cold
+and 60.1 dB at ss, 2.9 V, 105 C (``doc/crossings.rst``). Regulating at 10 uA, where OUT
+is highest, the clamp draws 2.9 fA at ss_cold, 1.9 pA at ss, 2.9 V, 105 C, 0.02 pA at tt
+and 11.4 pA at ff_hot (an operating-point probe of the ``stability`` deck), and OUT sits
+0.50 to 0.88 V below the clamp's level. The OTA's own gain over the whole range, without
+the buffer, is the ``ota_gain`` row of ``signoff/ota.toml``: 76.0 dB or more.
 
 Stress on the wind-up detector
 ------------------------------

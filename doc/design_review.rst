@@ -137,7 +137,8 @@ The first landing was read as netlists and benches and simulated at seven corner
 crossings, with a second loop break, the closed-loop output impedance, a load release and
 EN and clock faults. Its findings are C1 to C12. Unless a row says otherwise, its figures
 are from ``signoff sim`` runs of one bench at one corner with the OTA and trim DAC
-extracted from their layouts, on the circuits of the commit that the README's table names.
+extracted from their layouts, from the ``make check`` run of commit b3b7a6f that the
+README's table names, or from ``doc/crossings.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -157,14 +158,16 @@ extracted from their layouts, on the circuits of the commit that the README's ta
        capacitor's own. A 2 pF feed-forward capacitor across the upper divider string,
        Rp of 271 kOhm and the split Miller return of C2 (see the design notes).
      - ``stability`` at 10 uA to 10 mA: least 54.2 degrees at ss_cold and 54.7 at ff_hot
-       (10 mA), 56.2 at tt. Met; the 60 degree stretch row is missed.
+       (10 mA), 56.2 at tt; 53.0 to 59.5 at 10 mA over every crossing in
+       ``doc/crossings.rst``. Output impedance peak at most 1.49 times the capacitor's.
+       Met; the 60 degree stretch row is missed.
    * - C2
      - 2.9 V, 105 C, 10 mA: 28.3 to 28.8 dB at 100 kHz.
      - serious
      - Half of Cc returns to VIN, so OUT and the pass gate follow supply ripple; the pass
        device is 5 mm.
      - ``psrr`` at 2.9 V and 105 C, the project's row ``psrr_hot_low_supply``: 32.1 dB at
-       ss and ff, 32.3 at tt. Met.
+       ss and ff, 32.3 at tt; at least 32.05 dB over every crossing. Met.
    * - C3
      - Every corner: the fixed half unit was nulled with the offset and every corner
        regulated low.
@@ -199,7 +202,8 @@ extracted from their layouts, on the circuits of the commit that the README's ta
        while RUN is high; the ``release`` bench with 1 us and 100 ns edges and two own rows.
      - ``release`` at ff_hot: OUT's peak 3.06 V, dip 2.458 V, but the peak of 2.68 to
        2.70 V and 70 to 72 us to 1% stay missed and are listed. ``offset_trim`` with the
-       clamp attached: ``gain_db_high`` at OUT = VIN - 0.8 V in the README's run.
+       clamp attached: 76.6 dB at OUT = VIN - 0.8 V at ff_hot. The clamp draws 11.4 pA
+       at most while regulating.
    * - C8
      - The 3.6 V supply stands across the pass device and every open switch, and the
        conducting follower had 3.5 V.

@@ -1,11 +1,13 @@
 # Corner crossings of the block benches
-# usage: tclsh scripts/crossings.tcl ?OUTPUT?
+# usage: tclsh scripts/crossings.tcl ?OUTPUT? ?BENCH ...?
 # Writes the table OUTPUT (default doc/crossings.rst) from one signoff sim run of each
-# bench at each crossing, and keeps the runs' output in build/crossings.
+# bench at each crossing, and keeps the runs' output in build/crossings. Naming benches
+# runs only those again and takes the others from the kept results.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : "doc/crossings.rst"}]
+set only [lrange $argv 1 end]
 
 # crossings: label, configuration, corner and the supply and temperature set on it
 set crossings {
@@ -18,17 +20,18 @@ set crossings {
     {"fast MOS, wcs passives, 3.6 V, 105 C"  sweeps/crossings.toml ff_wcs {}}
 }
 
-# each block's shortest bench, and the figures that the table shows
+# each block's shortest bench, the figures that the table shows, and the loads that the
+# passive crossings must set, since no row of theirs gives them
 set benches {
-    {comparator   {decision_pos decision_neg tdelay_ns kick_mv}}
-    {cal_switches {ron_out_kohm ron_inp_fb_kohm inject_mv leak_mv vph_v tau_ss_us}}
-    {sequencer    {code_error residual_max_codes strobe_guard_ns level_up_delay_ns}}
-    {offset_trim  {vos_mv trim_span_mv gain_db gain_db_high}}
-    {stability    {pm_deg pm_buffer_deg pm_gate_deg ugf_hz zout_peak_ratio}}
-    {psrr         {psrr_db}}
-    {dropout      {vout_v}}
-    {disabled     {vout_v ibias_pin_v}}
-    {stress       {vds_max_v vgs_max_v}}
+    {comparator   {decision_pos decision_neg tdelay_ns kick_mv} {}}
+    {cal_switches {ron_out_kohm ron_inp_fb_kohm inject_mv leak_mv vph_v tau_ss_us} {}}
+    {sequencer    {code_error residual_max_codes strobe_guard_ns level_up_delay_ns} {}}
+    {offset_trim  {vos_mv trim_span_mv gain_db gain_db_high} {}}
+    {stability    {pm_deg pm_buffer_deg pm_gate_deg ugf_hz zout_peak_ratio} {iload=1e-5,1e-4,1e-3,1e-2}}
+    {psrr         {psrr_db} {}}
+    {dropout      {vout_v} {}}
+    {disabled     {vout_v ibias_pin_v} {}}
+    {stress       {vds_max_v vgs_max_v} {iload=1e-5,1e-2}}
 }
 
 # run one bench at one crossing and return its printed result lines
@@ -64,7 +67,7 @@ proc table_rows {label bench figures lines} {
                 lappend cells "-"
             }
         }
-        if {[string match "*failed*" $values] || [string match "*rror*" $values]} {
+        if {[regexp {ngspice: |exited with|: failed \(} $values]} {
             set cells [list [string trim $values]]
         }
         lappend rows [list $label [string trim $where] [join $cells ", "]]
@@ -74,17 +77,30 @@ proc table_rows {label bench figures lines} {
 
 file mkdir build/crossings
 set log build/crossings/runs.log
-close [open $log w]
+if {[llength $only] == 0} { close [open $log w] }
 set commit [string trim [exec git rev-parse --short HEAD]]
-set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no]] ne ""}]
+set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no -- circuits benches lib layout signoff sweeps]] ne ""}]
 
+# run each bench, or only those named, and keep its printed lines
 set sections {}
 foreach entry $benches {
-    lassign $entry bench figures
+    lassign $entry bench figures loads
     set rows {}
+    set index 0
     foreach crossing $crossings {
         lassign $crossing label config corner settings
-        set lines [run_one $config $bench $corner $settings $log]
+        set kept [file join build crossings $bench.[incr index].txt]
+        if {[llength $only] == 0 || $bench in $only || ![file exists $kept]} {
+            if {[string match "sweeps/*" $config]} { lappend settings {*}$loads }
+            set lines [run_one $config $bench $corner $settings $log]
+            set channel [open $kept w]
+            puts $channel [join $lines "\n"]
+            close $channel
+        } else {
+            set channel [open $kept r]
+            set lines [split [string trim [read $channel]] "\n"]
+            close $channel
+        }
         lappend rows {*}[table_rows $label $bench $figures $lines]
     }
     lappend sections [list $bench $figures $rows]

@@ -11,7 +11,7 @@ if {$config eq ""} { set config signoff/kilvane.toml }
 # run it, passing its output through as it comes
 puts "sim: $bench at $corner ($config)"
 set started [clock milliseconds]
-if {[catch {exec signoff sim $config $bench --corner $corner >@ stdout 2>@ stderr} message]} {
+if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 >@ stdout 2>@ stderr} message]} {
     puts stderr "sim: $bench at $corner failed: $message"
     exit 1
 }

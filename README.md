@@ -15,9 +15,9 @@ load and high temperature.
         soft start, TGs     ├─[ota]─ OUT ─[buffer]─ GATE ─[pass_device]─┬─ VOUT
  FB ──────────────────INP ──┘   │  ▲                  ▲ SENSE (1:100)    │  (10 nF)
   ▲                             │  └─ FOLD_A/B ─[trim_dac]◄─ T[4:0]      │
-  │                             ├─[compensation] Cc+Rz to VOUT, Rp+Cp to VIN
+  │                             ├─[compensation] Rz+Cc, half to VOUT, half to VIN; Rp+Cp to VIN
   │                             └─[comparator] against VREF ─[level_down]─► CMP
-  └──────────────────────[divider] 31:32 rppd, 100 kOhm ◄───────────────┘
+  └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
 
  EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                              └─► READY, CODE[4:0]
@@ -28,47 +28,82 @@ to VREF, the pass gate is held at VIN, and a successive-approximation search ove
 5-bit trim DAC nulls the OTA's offset, two clock cycles a bit. OUT is then preset high,
 the loop is released with a 2 us soft start on INN, and READY rises 12 cycles later.
 
+While regulating, the lag branch (Rp and Cp to VIN) gives the loop its light-load margin,
+and the Miller branch (Rz and Cc) lowers OUT's impedance near the 10 mA crossover. Half of
+Cc returns to VOUT, whose direct path into OUT carries phase at that crossover, and half
+to VIN, so that the pass gate follows supply ripple. A 2 pF capacitor across the upper
+divider string cancels the string's own pole on FB. The loop is judged where it is opened
+at the buffer's input and at the pass gate, whichever margin is smaller. A clamp on OUT,
+driven by a copy of the follower's current and on only while RUN is high, stops OUT
+winding up towards VIN when a load release turns the pass device off.
+
+The OTA and the trim DAC are drawn by a Magic script from the kit's device generators
+(`layout/`), and every row simulates them as extracted from their layouts.
+
+![OTA layout](doc/ota_layout.png) ![Trim DAC layout](doc/trim_dac_layout.png)
+
 ## Results
 
-Every figure below is from the schematic, as ngspice simulated it at the three corners
-(tt at 3.3 V and 27 C, ss_cold at 2.9 V and -40 C, ff_hot at 3.6 V and 105 C) and over
-20 mismatch samples where a row asks for them. The table is `spec/table.md` of the
-`signoff run signoff/kilvane.toml` inside the `make check` run of commit 4151bfe, made by
-`.ci/run` on a clean clone (22.5 minutes on 8 cores, ending SIGNOFF OPEN). The last two rows
-are the project's own. Rows marked not measured have no bench yet and are listed in
-`signoff/pending` with the rest of the open work.
+The figures below are from ngspice at the three corners (tt at 3.3 V and 27 C, ss_cold at
+2.9 V and -40 C, ff_hot at 3.6 V and 105 C), over 20 mismatch samples where a row asks for
+them, and at the crossings that a row names with its own supply and temperature. Every
+row simulates the OTA and the trim DAC as extracted from their layouts (capacitance only)
+and every other block as its schematic; signoff's status column calls such a mix "on the
+schematic". The table is `spec/table.md` of the `signoff run signoff/kilvane.toml` inside
+the `make check` run of commit b3b7a6f, made by `.ci/run` on a clean clone with an empty
+HOME. That run ended SIGNOFF OPEN, with `signoff/ota.toml` and `signoff/trim_dac.toml`
+ending SIGNOFF PASS, and took 39 minutes on 8 cores while the crossing sweep of
+`make crossings` ran beside it on the same cores; the spec check alone took 35 minutes.
+The rows from "Output with EN low" down are the project's own. Rows marked not measured
+have no bench yet, and they and the missed release rows are listed in `signoff/pending`
+with the rest of the open work.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4983 | V | tt | 2.4983 | 2.4983 | met on the schematic |
-| Output after start-up and calibration | at least 2.475, at most 2.525 | 2.4958 | V | ss_cold | 2.4958 | 2.4983 | met on the schematic |
-| Output error after calibration, 10 uA to 10 mA | at most 10 | 4.1654 | mV | ss_cold | 2.1822 | 4.1654 | met on the schematic |
-| Output error after calibration, 20 mismatch samples | at most 10 | 5.1065 | mV | ss_cold sample 17 | 1.0553 | 5.1065 | met on the schematic |
-| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 58.427 | deg | ff_hot iload=1e-05 | 58.427 | 96.217 | met on the schematic |
-| Phase margin, stretch | at least 60 | 58.427 | deg | ff_hot iload=1e-05 | 58.427 | 96.217 | missed on the schematic (stretch) |
-| Supply rejection at 100 kHz, 10 mA | at least 30 | 31.945 | dB | ff_hot | 31.945 | 32.617 | met on the schematic |
-| Output at 2.9 V supply and 10 mA | at least 2.475 | 2.5008 | V | ss_cold | 2.5008 | 2.5008 | met on the schematic |
-| Enable to output settled within 1%, calibration included | at most 40 | 28.665 | us | ff_hot | 25.265 | 28.665 | met on the schematic |
-| Peak output during start-up | at most 2.6 | 2.5225 | V | ff_hot | 2.496 | 2.5225 | met on the schematic |
-| Input current at no load | at most 100 | 68.549 | uA | tt | 68.549 | 68.549 | met on the schematic |
-| Error-amplifier offset before calibration, mean and three sigma | at least -12, at most 12 | 3.6708 | mV | tt, 3sigma of 20 samples | -3.1698 | 3.6708 | met on the schematic |
-| Trim reach on each side, input-referred | at least 12 | 16.69 | mV | ss_cold | 16.69 | 23.39 | met on the schematic |
+| Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4994 | V | tt | 2.4994 | 2.4994 | met on the schematic |
+| Output after start-up and calibration | at least 2.475, at most 2.525 | 2.496 | V | ss_cold | 2.496 | 2.4994 | met on the schematic |
+| Output error after calibration, 10 uA to 10 mA | at most 10 | 3.9812 | mV | ss_cold | 1.1794 | 3.9812 | met on the schematic |
+| Output error after calibration, 20 mismatch samples | at most 10 | 4.7998 | mV | ss_cold sample 17 | 0.6924 | 4.7998 | met on the schematic |
+| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 54.209 | deg | ss_cold iload=0.01 | 54.209 | 72.847 | met on the schematic |
+| Phase margin, stretch | at least 60 | 54.209 | deg | ss_cold iload=0.01 | 54.209 | 72.847 | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.276 | dB | ff_hot | 36.276 | 37.219 | met on the schematic |
+| Output at 2.9 V supply and 10 mA | at least 2.475 | 2.5019 | V | ss_cold | 2.5019 | 2.5019 | met on the schematic |
+| Enable to output settled within 1%, calibration included | at most 40 | 26.975 | us | ss_cold | 21.745 | 26.975 | met on the schematic |
+| Peak output during start-up | at most 2.6 | 2.5219 | V | ff_hot | 2.4962 | 2.5219 | met on the schematic |
+| Input current at no load | at most 100 | 64.598 | uA | tt | 64.598 | 64.598 | met on the schematic |
+| Error-amplifier offset before calibration, mean and three sigma | at least -12, at most 12 | 3.9027 | mV | tt, 3sigma of 20 samples | -3.1337 | 3.9027 | met on the schematic |
+| Trim reach on each side, input-referred | at least 12 | 16.09 | mV | ss_cold | 16.09 | 22.4 | met on the schematic |
 | Model against transistors, supply rejection at 100 kHz | at most 3 |  | dB |  |  |  | not measured |
 | Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
 | Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Worst setup and hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
-| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 143 | mV | ff_hot | 43.292 | 143 | missed on the schematic (stretch) |
-| Output with EN low and no load | at most 0.1 | 0.014937 | V | ff_hot | 7.5292e-09 | 0.014937 | met on the schematic |
-| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 3.448 | mV | ss_cold | 1.925 | 3.448 | met on the schematic |
+| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 141.95 | mV | ff_hot | 40.536 | 141.95 | missed on the schematic (stretch) |
+| Output with EN low and no load | at most 0.1 | 0.018631 | V | ff_hot | 9.2245e-09 | 0.018631 | met on the schematic |
+| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 3.0904 | mV | ss_cold | 0.48 | 3.0904 | met on the schematic |
+| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 53.036 | deg | ss_cold iload=0.01 temp=-40 vdd=3.6 | 53.036 | 72.588 | met on the schematic |
+| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 32.05 | dB | ff_hot temp=105 vdd=2.9 | 32.05 | 32.34 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.6954 | V | ff_hot edge=1e-07 | 2.5674 | 2.6954 | missed on the schematic |
+| Release to output within 1%, 10 mA to 10 uA | at most 40 | 72.489 | us | ff_hot edge=1e-07 | 13.92 | 72.489 | missed on the schematic |
+| Largest steady drain-source voltage of a conducting MOS device, regulating | at most 3.3 | 3.1662 | V | ff_hot iload=1e-05 | 2.8778 | 3.1662 | met on the schematic |
+| N+ areas outside an N-well beyond 20 um of a substrate tie (LU.b), ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Spaces beside wide lines below the kit's wide-line rules, ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
+
+The drawn cells, from `signoff run` on their own configurations in the same run:
+
+| Cell | Size | DRC | LVS | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| ota | 84.9 x 74.0 um | clean | match | DC gain, least from OUT = 0.7 V to VIN - 0.8 V (at least 72 dB) | 82.5 dB | 85.8 dB | 76.0 dB |
+| trim_dac | 127 x 67.5 um | clean | match | bit 0 current into a folding node at 0.4 V (20 to 40 nA) | 28.1 nA | 27.8 nA | 28.5 nA |
 
 ![Start-up at tt: enable at 1 us, search, release, 10 uA and then 10 mA](doc/startup_tt.png)
 
 ## Running it
 
 These commands need the tools of this machine: ngspice 45, Icarus Verilog, Tcl with
-tcllib, the IHP SG13G2 PDK under `PDK_ROOT`, gnuplot for the plot, and `signoff`, the
-project's sign-off command (read `signoff help`). Only a run that ends SIGNOFF PASS is
+tcllib, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`), the IHP SG13G2 PDK
+under `PDK_ROOT`, gnuplot for the plot, and `signoff`, the project's sign-off command
+(read `signoff help`). Only a run that ends SIGNOFF PASS is
 signed off. A run that ends SIGNOFF OPEN has met every row that is not in
 `signoff/pending`.
 
@@ -80,8 +115,10 @@ d_cosim, calibrates, releases the loop at 10 uA and then takes a 10 mA step. It 
 make startup
 ```
 
-What CI runs: build the logic, run the project's own tests, run `signoff run` on each
-configuration in `signoff/`, and print the open items.
+What CI runs: build the logic and the layouts, run the project's own tests, run
+`signoff run` on each configuration in `signoff/` (`kilvane.toml` for the whole regulator,
+`ota.toml` and `trim_dac.toml` for the drawn cells with DRC, LVS and one row each), and
+print the open items.
 
 ```
 make check
@@ -93,17 +130,31 @@ One bench at one corner, while working:
 make sim BENCH=stability CORNER=ff_hot
 ```
 
+The layouts, their plots, and the sweep of each block's shortest bench at the corner
+crossings, which takes about an hour and writes `doc/crossings.rst`:
+
+```
+make layout
+make layout-plot
+make crossings
+```
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, `regulator_core.sp`, `regulator.sp` and `kilvane.sp` above them |
+| `layout/` | the Magic script that draws the OTA and the trim DAC |
 | `rtl/` | the sequencer and offset search, `kilvane_ctrl.sv` |
 | `benches/` | ngspice decks and the Tcl scripts that read their waveforms |
 | `lib/` | the Tcl measurements that the benches use |
+| `scripts/` | the kit-rule measure (LU.b and wide-line spacing), the crossing sweep and the plots |
 | `tests/` | tests of the measurements, the sequencer's quick check, and planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review, the design notes and the start-up plot |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `sweeps/` | the configuration that the crossing sweep uses for passives against transistors |
+| `doc/` | the design review, the design notes, the crossings and the plots |
 
 `doc/startup_tt.png` is generated by `scripts/plot_startup.tcl` from the waveforms of
-`signoff sim signoff/kilvane.toml startup --corner tt`, the run that `make startup` makes.
+`signoff sim signoff/kilvane.toml startup --corner tt --samples 0`, the run that
+`make startup` makes. `doc/ota_layout.png` and `doc/trim_dac_layout.png` are generated by
+`scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make layout` draws.
