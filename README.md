@@ -89,6 +89,14 @@ with the rest of the open work.
 | N+ areas outside an N-well beyond 20 um of a substrate tie (LU.b), ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Spaces beside wide lines below the kit's wide-line rules, ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
 
+Each block's shortest bench was also run once at seven corner crossings (slow and cold
+at 2.9 and 3.6 V, fast and hot at 2.9 V, slow and hot at 2.9 V, fast and cold at 3.6 V,
+and slow and fast transistors with the other extreme of passives), outside CI, by
+`make crossings`. `doc/crossings.rst` holds every figure. No block stopped working there;
+the least phase margin is 53.0 degrees (ss, 3.6 V, -40 C, 10 mA), the least supply
+rejection 32.05 dB (ff, 2.9 V, 105 C), and the largest drain-source voltage of a
+conducting device 3.17 V (ff with wcs passives, 10 uA).
+
 The drawn cells, from `signoff run` on their own configurations in the same run:
 
 | Cell | Size | DRC | LVS | Row | tt | ss_cold | ff_hot |
@@ -131,7 +139,7 @@ make sim BENCH=stability CORNER=ff_hot
 ```
 
 The layouts, their plots, and the sweep of each block's shortest bench at the corner
-crossings, which takes about an hour and writes `doc/crossings.rst`:
+crossings, which took 41 minutes here and writes `doc/crossings.rst`:
 
 ```
 make layout
