@@ -1,41 +1,20 @@
 # Transient waveform measurements
+source [file join [file dirname [info script]] post.tcl]
+
 namespace eval transient {}
 
 # read a wrdata table of (time, value) pairs into a dict of columns
 # names lists the vectors in the order the deck wrote them
 proc transient::read_table {path names} {
-    if {![file readable $path]} {
-        error "waveform table $path is missing"
-    }
-    set width [expr {2 * [llength $names]}]
     set columns [dict create time {}]
     foreach name $names { dict set columns $name {} }
-    set channel [open $path r]
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $width} {
-            close $channel
-            error "line $number of $path has [llength $fields] fields, not $width"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field]} {
-                close $channel
-                error "line $number of $path holds '$field', not a number"
-            }
-        }
+    foreach fields [post::read_rows $path [expr {2 * [llength $names]}]] {
         dict lappend columns time [lindex $fields 0]
         set index 1
         foreach name $names {
             dict lappend columns $name [lindex $fields $index]
             incr index 2
         }
-    }
-    close $channel
-    if {[llength [dict get $columns time]] < 2} {
-        error "waveform table $path has fewer than two points"
     }
     return $columns
 }
