@@ -52,8 +52,9 @@ and every other block as its schematic; signoff's status column calls such a mix
 schematic". The table is `spec/table.md` of the `signoff run signoff/kilvane.toml` inside
 the `make check` run of commit b3b7a6f, made by `.ci/run` on a clean clone with an empty
 HOME. That run ended SIGNOFF OPEN, with `signoff/ota.toml` and `signoff/trim_dac.toml`
-ending SIGNOFF PASS, and took 39 minutes on 8 cores while the crossing sweep of
-`make crossings` ran beside it on the same cores; the spec check alone took 35 minutes.
+ending SIGNOFF PASS. The same run of commit 5a39ecf, whose circuits and benches are the
+same, gave the same table and took 33.6 minutes on 8 cores with nothing else running
+(the spec check 30 minutes, the planted fault 3.3 minutes).
 The rows from "Output with EN low" down are the project's own. Rows marked not measured
 have no bench yet, and they and the missed release rows are listed in `signoff/pending`
 with the rest of the open work.
