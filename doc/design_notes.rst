@@ -265,3 +265,15 @@ The first wide-line measure took each metal against its own wide part with KLayo
 default shielding, and found no marker for two 0.5 um Metal1 lines 0.20 um apart. The
 wide parts' edges lie on the metal's own edges, which shield them from the neighbour.
 The measure now runs unshielded, and a test with two wide lines covers it.
+
+Crossing sweep at the passive corners
+-------------------------------------
+
+The first ``make crossings`` run stopped ngspice with a fatal error in ``stability`` and
+``stress`` at the two passive crossings, because ``sweeps/crossings.toml`` has no row to
+give the decks their ``iload``. The sweep now passes the loads for those crossings
+itself. The same run also listed every ``sequencer`` row as failed, because the script
+took any figure whose name held "error" (``code_error = 0``) for a failed run. It now
+looks only for ngspice's and signoff's failure messages. The sweep keeps each run's
+result in ``build/crossings``, so a bench can be run again alone, and the table in
+``doc/crossings.rst`` was written again from the kept results.
