@@ -9,7 +9,7 @@ STARTUP_RUN := build/signoff/kilvane.sim.startup/spec/startup/tt
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test sim startup layout layout-plot crossings signoff check lock clean
+.PHONY: all rtl test sim startup layout layout-plot crossings plots model-records signoff check lock clean
 
 all: rtl
 
@@ -54,6 +54,14 @@ layout-plot: layout
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.rst
 crossings: rtl layout
 	tclsh scripts/crossings.tcl doc/crossings.rst
+
+# the fitted model's long records at every corner, recorded in doc/model_records.rst
+model-records:
+	tclsh scripts/model_records.tcl
+
+# the datasheet's curves at their corners, into doc/
+plots: rtl layout
+	tclsh scripts/plot_curves.tcl $(CONFIG)
 
 # every configuration, whole
 signoff: rtl layout

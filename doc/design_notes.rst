@@ -277,3 +277,65 @@ took any figure whose name held "error" (``code_error = 0``) for a failed run. I
 looks only for ngspice's and signoff's failure messages. The sweep keeps each run's
 result in ``build/crossings``, so a bench can be run again alone, and the table in
 ``doc/crossings.rst`` was written again from the kept results.
+
+Servos of the model's block benches
+-----------------------------------
+
+The first run of ``benches/model_blocks.sp`` found no DC solution at tt: gmin and source
+stepping failed and the transient fallback stopped with 'timestep too small'. Each servo
+that sets a block's operating point (the pass gate for 10 mA, the follower's input for
+zero gate current) integrated its error with a gain of 1e12 V/A, which Newton's method
+could not follow from a cold start. The gains are now 1e6 V/A for the 10 mA servo and
+1e8 V/A for the light-load ones (at most 1 uA and 10 nA of error), and a ``.nodeset``
+starts each servo near the tt point. Every corner then converged in the first gmin
+stepping.
+
+Follower current of the buffer
+------------------------------
+
+The fit needs the follower's current at each load, and the first deck read it from an
+ammeter in the buffer's ground pin, which gave exactly zero. ngspice takes a node named
+``GND`` as the global ground inside a subcircuit too, so the cells' ``GND`` ports never
+reach the pin they are wired to. The buffer block now has its supply pin apart, and the
+follower's current is the supply current less the sense mirror's diode (one sense
+current) and the wind-up threshold (0.5 uA).
+
+Model at 2.9 V and 105 C
+------------------------
+
+The model bench at ff_hot with ``--at vdd=2.9 --at temp=105``, run to try the model where
+the pass device is nearest triode, gave 34.15 dB on the model against 32.05 dB on the
+transistors, 2.10 dB apart where the three corners agreed within 0.33 dB. The model took
+the sense copy's current as the pass current over the sense ratio, so the copy followed
+the pass device's drain-source voltage. Near triode that term is large, and ripple on VIN
+reached the pass gate through the sense mirror in the model but not in the circuit, whose
+sense device has its own drain. The sense share now follows the channel current alone
+(the power law in Vsg), and the same run gave 31.58 dB against 32.05 dB, 0.47 dB apart.
+
+Second pole of the error amplifier
+----------------------------------
+
+The amplifier's transconductance with its output held lags more steeply than one pole: the
+phase at 1 MHz puts the pole at 43 MHz, and the phase at 10 MHz puts it at 15 MHz (tt,
+OTA extracted). The model has one pole, so it is fitted at 1 MHz, where the 10 mA
+crossover lies. The model's loop therefore reads optimistic above a few megahertz, and the
+rejection records above 4 MHz say so.
+
+Clock-gating check on the strobe
+--------------------------------
+
+The flow's timing reports held no clock-gating check for the strobe's AND gate. OpenSTA
+infers one only where the gated clock reaches a register's clock pin, and the strobe
+drives the output port alone. ``flow/constraint.sdc`` sets the same check as a data check
+from the gate's clock pin to its enable, with multicycle settings that put setup on the
+next rising edge and hold on the falling edge that launches ``strobe_gate``. Slow corner
+setup slack 499.5 ns, fast corner hold slack 0.18 ns (``logic_flow`` run of the logic as
+built here).
+
+Unknown outputs in Icarus
+-------------------------
+
+In Icarus 13 ``$isunknown`` of a concatenation (``{a, c}``) returns 1 even when every bit
+is known, so a reset test built on it would count known outputs as unknown. The benches
+test for X with ``^{...} === 1'bx`` instead. A copy of the logic with ``code`` left out of
+the reset, run through the bench, gave 75 unknown outputs.

@@ -192,8 +192,10 @@ README's table names, or from ``doc/crossings.rst``.
    * - C6
      - The Tcl test judges the Icarus bench's failure count, which is the locked logic row.
      - moderate
-     - Goes with the logic bench.
-     - Open, listed in ``signoff/pending`` as ``review_C6``.
+     - The Icarus testbench and the reset test run as the ``logic_bench`` command bench
+       (no corners), which prints ``failures`` and ``unknown_outputs``; the Tcl judge is
+       deleted.
+     - ``logic_bench``, rows ``logic_failures`` and ``logic_unknown_outputs``. Fixed.
    * - C7
      - ff_hot, 10 mA to 10 uA: 2.669 V peak, OUT wound up near VIN, a dip to 2.424 V, 77 us
        to 1%.

@@ -8,11 +8,10 @@ proc loopgain::read_table {path} {
     return [post::read_rows $path 3]
 }
 
-# phase margin, crossover and low-frequency phase
+# frequency, magnitude and phase in degrees of each row
 # The phase is unwrapped from the lowest frequency, so a loop with positive
-# feedback shows about 180 degrees there. Every unity-gain crossing from above
-# counts, and the smallest margin is the one returned.
-proc loopgain::margins {rows} {
+# feedback shows about 180 degrees there.
+proc loopgain::points {rows} {
     set pi [expr {acos(-1)}]
     set previous_phase {}
     set offset 0.0
@@ -29,6 +28,14 @@ proc loopgain::margins {rows} {
         set previous_phase $phase
         lappend points [list $frequency $magnitude $phase]
     }
+    return $points
+}
+
+# phase margin, crossover and low-frequency phase
+# Every unity-gain crossing from above counts, and the smallest margin is the
+# one returned.
+proc loopgain::margins {rows} {
+    set points [loopgain::points $rows]
 
     set crossings {}
     for {set index 1} {$index < [llength $points]} {incr index} {

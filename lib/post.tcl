@@ -7,6 +7,20 @@ proc post::folder {} {
     return .
 }
 
+# whole text files
+proc post::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc post::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # evaluate script in the caller and print its dict of figures, or fail with label
 proc post::report {label script} {
     if {[catch {uplevel 1 $script} result]} {

@@ -1,0 +1,335 @@
+Kilvane 2.5 V buffered LDO
+==========================
+
+Kilvane is a 2.5 V low-dropout regulator hard macro on IHP SG13G2 for a microcontroller's
+flash and analog supply. It runs from 2.9 to 3.6 V, delivers 10 uA to 10 mA into a 10 nF
+output capacitor, and trims its own error-amplifier offset at every enable, so that the
+output lands within 10 mV of 2.5 V at every corner. A PMOS source follower with a
+current-source load from VIN drives the pass gate. It isolates the gate's 9 pF from the
+error amplifier, moves the gate pole above the loop's crossover, and still lifts the gate
+to within 0.1 V of VIN at light load and high temperature.
+
+Every analog device is an sg13_hv MOS device running from VIN. The calibration logic runs
+from a 1.2 V supply and reaches the VIN domain through level shifters.
+
+Block diagram
+-------------
+
+::
+
+                                    VIN ─────────────┬────────────────────┐
+  VREF ─[cal_switches]─ INN ─┐                        │                    │
+         soft start, TGs     ├─[ota]─ OUT ─[buffer]─ GATE ─[pass_device]─┬─ VOUT
+  FB ──────────────────INP ──┘   │  ▲                 ▲ SENSE (1:100)    │  (10 nF)
+   ▲                             │  └─ FOLD_A/B ─[trim_dac]◄─ T[4:0]     │
+   │                             ├─[compensation] Rz+Cc to VOUT and VIN, Rp+Cp to VIN
+   │                             └─[comparator] against VREF ─[level_down]─► CMP
+   └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
+
+  EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
+                              └─► READY, CODE[4:0]
+
+The error amplifier is a folded-cascode OTA with a PMOS input pair. Its offset is trimmed
+by a 5-bit binary-weighted current DAC (28 nA a unit) in the folding nodes. The loop is
+compensated by a lag branch (Rp of 285 kOhm and Cp of 40 pF to VIN), which sets the
+light-load margin and ties OUT to VIN above 15 kHz, and by a Miller branch (Rz of 150 kOhm
+and 0.86 pF, half returned to VOUT and half to VIN), which lowers OUT's impedance near the
+10 mA crossover. The follower's current is 20 uA plus a 1:100 copy of the pass current, so
+the gate pole moves up with the load.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 12 64
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VIN
+     - supply
+     - 2.9 to 3.6 V
+     - Input supply and source of the pass device
+   * - VOUT
+     - output
+     - 2.5 V
+     - Regulated output. Connect the 10 nF capacitor here.
+   * - GND
+     - supply
+     - 0 V
+     - Ground of the analog and logic parts
+   * - VREF
+     - input
+     - 1.27 V
+     - Reference. It is also the mid level (VMID) of the calibration.
+   * - IBIAS
+     - input
+     - current
+     - 2 uA bias current into the pin. The pin is sunk to GND while EN is low.
+   * - VDDL
+     - supply
+     - 1.2 V
+     - Logic supply
+   * - CLK
+     - input
+     - VDDL
+     - 1 MHz calibration clock. It may stop once READY is asserted.
+   * - EN
+     - input
+     - VDDL
+     - Enable, active high. Every enable runs a calibration.
+   * - READY
+     - output
+     - VDDL
+     - Asserted when the soft start is over and the output is regulating
+   * - CODE[4:0]
+     - output
+     - VDDL
+     - Trim code that the calibration found (16 is the middle of the range)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Input supply VIN
+     - 2.9
+     - 3.3
+     - 3.6
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 105
+     - C
+   * - Logic supply VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Reference VREF
+     -
+     - 1.27
+     -
+     - V
+   * - Bias current into IBIAS
+     -
+     - 2
+     -
+     - uA
+   * - Clock CLK
+     -
+     - 1
+     -
+     - MHz
+   * - Load current
+     - 0.01
+     -
+     - 10
+     - mA
+   * - Output capacitor, ESR 10 mOhm or less
+     -
+     - 10
+     -
+     - nF
+
+Note that the 3.6 V maximum supply is above the 3.3 V that the PDK's model files give as
+the largest drain-source voltage of the sg13_hv devices. The supply appears across every
+open switch and across the pass device at start-up, so you should confirm the lifetime of
+the hv devices at 3.6 V with the foundry. While regulating at ff_hot (3.6 V, 105 C), the
+largest steady drain-source voltage across a conducting device is 3.17 V (stress bench,
+10 uA load), and the largest gate-source voltage is 3.6 V.
+
+Operation
+---------
+
+While EN is low the pass gate is held at VIN, the bias is off, IBIAS is sunk to ground and
+VOUT is discharged by the divider. When EN is asserted the bias starts at once and the
+logic synchronises EN in two flops. Both OTA inputs are then tied to VREF, the pass gate is
+held at VIN, and a successive-approximation search sets the trim code, two clock cycles a
+bit. The comparator strobes on a rising edge and the logic samples its decision on the
+next falling edge. OUT is then preset high, the loop is released with a 2 us soft start on
+INN, and READY is asserted 12 cycles later. In the regulating state the comparator's clock
+is stopped and no switch toggles, so CLK may stop.
+
+.. list-table:: Start-up sequence, in rising edges of CLK after EN is asserted
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Edge
+     - Time at 1 MHz
+     - Event
+   * - 1 to 2
+     - 0 to 2 us
+     - EN is synchronised while the bias settles
+   * - 3
+     - 3 us
+     - First preset of OUT to VMID, trial code 16
+   * - 5, 7, 9, 11, 13
+     - 5 to 13 us
+     - Comparator strobes, one for each bit from the MSB
+   * - 14
+     - 14 us
+     - OUT and the lag node preset high, the Miller capacitor back on VOUT
+   * - 15
+     - 15 us
+     - Loop released (RUN), soft start begins
+   * - 27
+     - 27 us
+     - Soft-start resistor bypassed, READY asserted
+
+If EN falls at any time, every control returns to its off state at once and the next
+enable starts a new calibration. A clock that stops during the search holds the sequence
+where it is until the clock runs again.
+
+.. figure:: startup_tt.png
+   :width: 90%
+
+   Start-up at tt with 10 uA, followed by a 10 mA step (transistors, OTA and trim DAC
+   extracted, logic in Icarus through d_cosim). From ``make startup`` at commit 99b4f1b,
+   whose circuits are those described here.
+
+Electrical characteristics
+--------------------------
+
+The table below gives the least, typical and greatest value of each figure over the three
+corners (tt at 3.3 V and 27 C, ss_cold at 2.9 V and -40 C with worst-case passives,
+ff_hot at 3.6 V and 105 C with best-case passives), over the crossings that a row names,
+and over 20 mismatch samples where a row has them. The typical value is the one at tt, and
+where tt has several (loads or edges) it is the worst of them. Every figure comes from
+ngspice on the transistors, with the OTA and the trim DAC extracted from their layouts
+(capacitance only) and the other blocks as schematics with estimated wire loads, except
+the model row, which compares the model with the transistors.
+
+.. include:: characteristics.rst
+
+Two of the project's own rows are not met. After a 10 mA to 10 uA load release, the
+output peaks above 2.6 V and takes longer than 40 us to settle within 1% at ff_hot,
+because the pass device cannot sink current and only the light load and the divider
+discharge the capacitor. The table gives both figures.
+
+Typical curves
+--------------
+
+The curves from the transistors were made by ``make plots`` and those from the model by
+``make model-records``, both run on the sources of this release before they were
+committed.
+
+.. figure:: loopgain_tt.png
+   :width: 90%
+
+   Loop gain at tt, opened at the buffer input, at 10 uA (72.8 degrees at 82.8 kHz) and
+   10 mA (56.2 degrees at 1.59 MHz) (transistors, OTA and trim DAC extracted).
+
+.. figure:: rejection_tt.png
+   :width: 90%
+
+   Supply rejection against frequency at 10 mA at the three corners, 37.2 dB (tt),
+   37.2 dB (ss_cold) and 36.3 dB (ff_hot) at 100 kHz (transistors, OTA and trim DAC
+   extracted).
+
+.. figure:: release_ff_hot.png
+   :width: 90%
+
+   Output during a 10 mA to 10 uA load release with a 100 ns edge at ff_hot: peak 2.695 V,
+   dip 2.458 V, within 1% after 72.5 us (transistors, OTA and trim DAC extracted).
+
+.. figure:: model_trim_transfer.png
+   :width: 90%
+
+   Output shift against trim code at 10 mA, three corners (Verilog-A model fitted at each
+   corner).
+
+.. figure:: model_load_regulation.png
+   :width: 90%
+
+   Output against load current, three corners (Verilog-A model fitted at each corner).
+
+
+Records that are too long for CI are run on the Verilog-A model and kept in
+``doc/model_records.rst``: the trim transfer over all 32 codes, the rejection from 10 Hz to
+10 MHz, line and load regulation, and the phase margin over the load range.
+
+Verilog-A model
+---------------
+
+``model/kilvane.va`` is a model of the regulator for system simulation, compiled by
+OpenVAF (``openvaf --target_cpu generic``). Its module ``kilvane`` has the ports VIN,
+VOUT, GND, VREF, OUT and FOLLOW. OUT is the error amplifier's output and FOLLOW the
+buffer's input. Tie them together in normal use, or open the loop between them to measure
+its gain. The instance parameter ``code`` sets the trim code (0 to 31).
+
+The model holds the OTA's transconductance, second pole, output and supply conductances,
+offset and the weight of each trim bit, the lag and Miller branches, the follower as a
+power law with its load-proportional current, the pass device as a power law in Vsg with
+a drain-source slope, its sense copy and capacitances, and the divider with its
+feed-forward capacitor. The ``model`` bench fits every parameter at its corner from block
+simulations of the transistors, with the OTA and trim DAC extracted, and then runs the same
+supply-rejection bench on the model and on the transistors. The model holds the
+calibration's result as a fixed code and has no sequencer, start-up or temperature
+dependence: fit it at the corner you need. In the model bench at tt its rejection at
+10 mA is within 1.9 dB of the transistors' from 250 Hz to 4 MHz, but it reads 5.7 dB high
+at 100 Hz and 6.8 dB low at 10 MHz, so do not use it for rejection outside that band.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Part
+     - Area
+     - Source
+   * - OTA
+     - 84.9 x 74.0 um (6,280 um2)
+     - drawn, measured
+   * - Trim DAC
+     - 127 x 67.5 um (8,570 um2)
+     - drawn, measured
+   * - Calibration logic
+     - 118.1 x 118.1 um (13,950 um2), 143 cells
+     - placed and routed by the stock OpenROAD flow
+   * - Lag capacitor Cp (4 x 81.4 um square)
+     - 28,000 um2
+     - estimate
+   * - Pass device, sense copy and hold switch (5 mm / 0.5 um in 500 fingers)
+     - 12,000 um2
+     - estimate
+   * - Divider (63 rppd units, 4 x 24.4 um)
+     - 8,300 um2
+     - estimate
+   * - Soft start, Cc, Cff, Rp and Rz
+     - 7,000 um2
+     - estimate
+   * - Buffer, bias, comparator, switches and 13 level shifters
+     - 6,100 um2
+     - estimate
+   * - Total with 20% for wiring
+     - about 0.11 mm2
+     - estimate
+
+The estimates take each device's drawn dimensions from its schematic with the spacing that
+the PDK's rules need around it. Only the OTA, the trim DAC and the logic have been laid out.
+
+.. figure:: ota_layout.png
+   :width: 60%
+
+   OTA layout: the common-centroid input pair with dummies, the interdigitated folding
+   sinks and the cascode loads (``make layout-plot`` from the GDS that ``make layout``
+   draws).
+
+.. figure:: trim_dac_layout.png
+   :width: 60%
+
+   Trim DAC layout: the unit sources in one array, the MSB common-centroid
+   (``make layout-plot``).
