@@ -56,7 +56,7 @@ crossings: rtl layout
 	tclsh scripts/crossings.tcl doc/crossings.rst
 
 # the fitted model's long records at every corner, recorded in doc/model_records.rst
-model-records:
+model-records: layout
 	tclsh scripts/model_records.tcl
 
 # the datasheet's curves at their corners, into doc/

@@ -201,7 +201,8 @@ where it is until the clock runs again.
 Electrical characteristics
 --------------------------
 
-The table below gives the least, typical and greatest value of each figure over the three
+The table below is generated from the ``make check`` run of commit 4eed2ee (``.ci/run`` on
+a clean clone). It gives the least, typical and greatest value of each figure over the three
 corners (tt at 3.3 V and 27 C, ss_cold at 2.9 V and -40 C with worst-case passives,
 ff_hot at 3.6 V and 105 C with best-case passives), over the crossings that a row names,
 and over 20 mismatch samples where a row has them. The typical value is the one at tt, and
@@ -217,12 +218,24 @@ output peaks above 2.6 V and takes longer than 40 us to settle within 1% at ff_h
 because the pass device cannot sink current and only the light load and the divider
 discharge the capacitor. The table gives both figures.
 
+Calibration logic
+-----------------
+
+The sequencer and offset search (``rtl/kilvane_ctrl.sv``) has 27 flip-flops and places as
+143 cells of sg13g2_stdcell in the stock OpenROAD flow. In the same run the routed block
+had no routing, antenna or electrical violation, and its worst slack at the slow and fast
+corners with a 5% derate was 0.124 ns (hold at the fast corner). The worst setup slack was
+398.7 ns at the slow corner, against the 1000 ns clock. The strobe's AND gate is timed as a
+gating check, so ``strobe_gate`` settles while CLK is low. The self-checking testbench ran
+151 calibrations, with offsets across and beyond the trim range, EN dropped at every step
+and the clock stopped high and low, with no failure, and the reset test found no unknown
+output after reset.
+
 Typical curves
 --------------
 
 The curves from the transistors were made by ``make plots`` and those from the model by
-``make model-records``, both run on the sources of this release before they were
-committed.
+``make model-records``, both run at commit 4eed2ee.
 
 .. figure:: loopgain_tt.png
    :width: 90%

@@ -42,9 +42,10 @@ proc datasheet::read_values {path} {
 }
 
 # least, typical and greatest of some rows' values
-# The typical value is the one at tt alone; where tt has several (loads, edges), it is the
-# worst of them in the sense that the row's limit judges: the least for a minimum row and
-# the greatest for a maximum row. Rows without a tt value have no typical value.
+# The typical value is the one at tt alone, at the corner's own supply and temperature and
+# without mismatch; where tt has several (loads, edges), it is the worst of them in the
+# sense that the row's limit judges: the least for a minimum row and the greatest for a
+# maximum row. Rows without such a value have no typical value.
 proc datasheet::summary {records rows sense} {
     if {$sense ni {min max}} {
         error "a row is judged as min or max, not '$sense'"
@@ -55,7 +56,8 @@ proc datasheet::summary {records rows sense} {
         if {[dict get $record row] ni $rows || [dict get $record value] eq ""} continue
         set value [dict get $record value]
         lappend all $value
-        if {[regexp {^tt( |$)} [dict get $record where]] && ![string match "*sample*" [dict get $record where]]} {
+        set where [dict get $record where]
+        if {[regexp {^tt( |$)} $where] && ![regexp {sample|temp=|vdd=} $where]} {
             lappend typical $value
         }
     }

@@ -33,6 +33,13 @@ harness::check "samples and quoted places do not count as typical" {
     if {[dict get $summary typ] ne ""} { error "a sampled value was taken as typical" }
 }
 
+harness::check "a crossing at the typical process is not typical" {
+    set lines {{psrr,tt,37.2,dB,schematic} {psrr,tt temp=105 vdd=2.9,32.3,dB,schematic} {psrr,ff_hot temp=105 vdd=2.9,32.0,dB,schematic}}
+    set summary [datasheet::summary [datasheet::read_values [values_file $lines]] psrr min]
+    harness::near [dict get $summary typ] 37.2 1e-9 typical
+    harness::near [dict get $summary min] 32.0 1e-9 least
+}
+
 harness::check "a row with no value, a garbled value or a missing file fails" {
     set path [values_file {{pm,tt,56.2,deg,schematic}}]
     harness::fails {datasheet::summary [datasheet::read_values $path] psrr min} "*no value*"

@@ -52,17 +52,21 @@ electrical characteristics are in `doc/datasheet.rst`.
 The figures below are from ngspice at the three corners (tt at 3.3 V and 27 C, ss_cold at
 2.9 V and -40 C, ff_hot at 3.6 V and 105 C), over 20 mismatch samples where a row asks for
 them, and at the crossings that a row names with its own supply and temperature. Every
-row simulates the OTA and the trim DAC as extracted from their layouts (capacitance only)
-and every other block as its schematic; signoff's status column calls such a mix "on the
-schematic". The table is `spec/table.md` of the `signoff run signoff/kilvane.toml` inside
-the `make check` run of commit b3b7a6f, made by `.ci/run` on a clean clone with an empty
-HOME. That run ended SIGNOFF OPEN, with `signoff/ota.toml` and `signoff/trim_dac.toml`
-ending SIGNOFF PASS. The same run of commit 5a39ecf, whose circuits and benches are the
-same, gave the same table and took 33.6 minutes on 8 cores with nothing else running
-(the spec check 30 minutes, the planted fault 3.3 minutes).
-The rows from "Output with EN low" down are the project's own. Rows marked not measured
-have no bench yet, and they and the missed release rows are listed in `signoff/pending`
-with the rest of the open work.
+analog row simulates the OTA and the trim DAC as extracted from their layouts
+(capacitance only) and every other block as its schematic; signoff's status column calls
+such a mix "on the schematic". The model row compares the Verilog-A model, fitted at each
+corner, with the transistors. The logic rows come from Icarus and from the stock OpenROAD
+flow, which times its own slow and fast corners. The table is `spec/table.md` of the
+`signoff run signoff/kilvane.toml` inside the `make check` run of commit 4eed2ee, made by
+`.ci/run` on a clean clone with an empty HOME, which exited 0 in 33.0 minutes on 8 cores
+with nothing else running (the spec check 29.1 minutes, the three planted faults 3.4
+minutes). That run ended SIGNOFF OPEN, with `signoff/ota.toml` and `signoff/trim_dac.toml`
+ending SIGNOFF PASS. Every planted fault was caught: the crossed comparator inputs by
+`regulates_tt`, the lag capacitor returned to ground by `model_psrr` (17.4 to 26 dB apart),
+the strobe gate registered on the rising edge by `logic_failures` (1925 failures), and the
+DAC unit drawn as a dummy by LVS. The rows from "Output with EN low" down are the
+project's own. The two release rows are missed, and they and the stretch rows are listed
+in `signoff/pending` with their best figures.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -79,11 +83,11 @@ with the rest of the open work.
 | Input current at no load | at most 100 | 64.598 | uA | tt | 64.598 | 64.598 | met on the schematic |
 | Error-amplifier offset before calibration, mean and three sigma | at least -12, at most 12 | 3.9027 | mV | tt, 3sigma of 20 samples | -3.1337 | 3.9027 | met on the schematic |
 | Trim reach on each side, input-referred | at least 12 | 16.09 | mV | ss_cold | 16.09 | 22.4 | met on the schematic |
-| Model against transistors, supply rejection at 100 kHz | at most 3 |  | dB |  |  |  | not measured |
-| Self-checking logic bench failures | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup and hold slack, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the logic | at most 0 |  |  |  |  |  | not measured |
+| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.4962 | dB | ff_hot | 0.3999 | 0.4962 | met on the schematic |
+| Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup and hold slack, slow and fast corners | at least 0 | 0.1242 | ns | tt | 0.1242 | 0.1242 | met |
+| Routing and DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 141.95 | mV | ff_hot | 40.536 | 141.95 | missed on the schematic (stretch) |
 | Output with EN low and no load | at most 0.1 | 0.018631 | V | ff_hot | 9.2245e-09 | 0.018631 | met on the schematic |
 | Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 3.0904 | mV | ss_cold | 0.48 | 3.0904 | met on the schematic |
