@@ -32,7 +32,7 @@ Block diagram
 The error amplifier is a folded-cascode OTA with a PMOS input pair. Its offset is trimmed
 by a 5-bit binary-weighted current DAC (28 nA a unit) in the folding nodes. The loop is
 compensated by a lag branch (Rp of 285 kOhm and Cp of 40 pF to VIN), which sets the
-light-load margin and ties OUT to VIN above 15 kHz, and by a Miller branch (Rz of 150 kOhm
+light-load margin and ties OUT to VIN above about 14 kHz, and by a Miller branch (Rz of 150 kOhm
 and 0.86 pF, half returned to VOUT and half to VIN), which lowers OUT's impedance near the
 10 mA crossover. The follower's current is 20 uA plus a 1:100 copy of the pass current, so
 the gate pole moves up with the load.
@@ -292,6 +292,9 @@ calibration's result as a fixed code and has no sequencer, start-up or temperatu
 dependence: fit it at the corner you need. In the model bench at tt its rejection at
 10 mA is within 1.9 dB of the transistors' from 250 Hz to 4 MHz, but it reads 5.7 dB high
 at 100 Hz and 6.8 dB low at 10 MHz, so do not use it for rejection outside that band.
+Its phase margin at 10 mA is 55.2 degrees at tt against the transistors' 56.2 and
+50.4 degrees at ss_cold against 54.2 (``make model-records`` at commit 4eed2ee), so use
+the transistor figures for the loop's margin.
 
 Area
 ----
