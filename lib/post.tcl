@@ -39,8 +39,9 @@ proc post::finite {text} {
     return $finite
 }
 
-# read "name value" lines into a dict of value lists, in the order written
-proc post::read_values {path} {
+# read "name value" lines, or "name = value" with a separator, into a dict of value
+# lists, in the order written
+proc post::read_values {path {separator ""}} {
     if {![file readable $path]} {
         error "value file $path is missing"
     }
@@ -51,11 +52,19 @@ proc post::read_values {path} {
         incr number
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            close $channel
-            error "line $number of $path has [llength $fields] fields, not a name and a value"
+        if {$separator eq ""} {
+            if {[llength $fields] != 2} {
+                close $channel
+                error "line $number of $path has [llength $fields] fields, not a name and a value"
+            }
+            lassign $fields name value
+        } else {
+            if {[llength $fields] != 3 || [lindex $fields 1] ne $separator} {
+                close $channel
+                error "line $number of $path is not 'name $separator value'"
+            }
+            lassign $fields name - value
         }
-        lassign $fields name value
         if {![post::finite $value]} {
             close $channel
             error "line $number of $path gives $name as '$value', not a finite number"

@@ -3,34 +3,14 @@ source [file join [file dirname [info script]] post.tcl]
 
 namespace eval records {}
 
-# read "name = value" lines that ngspice's print writes into a dict
+# read "name = value" lines that ngspice's print writes into a dict, each name once
 proc records::read_printed {path} {
-    if {![file readable $path]} {
-        error "value file $path is missing"
-    }
-    set channel [open $path r]
-    set values [dict create]
-    set number 0
-    while {[gets $channel line] >= 0} {
-        incr number
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            close $channel
-            error "line $number of $path is not 'name = value'"
+    set values [post::read_values $path =]
+    dict for {name list} $values {
+        if {[llength $list] != 1} {
+            error "$path gives $name a second time"
         }
-        if {![post::finite $value]} {
-            close $channel
-            error "line $number of $path gives $name as '$value', not a finite number"
-        }
-        if {[dict exists $values $name]} {
-            close $channel
-            error "line $number of $path gives $name a second time"
-        }
-        dict set values $name $value
-    }
-    close $channel
-    if {[dict size $values] == 0} {
-        error "value file $path holds no values"
+        dict set values $name [lindex $list 0]
     }
     return $values
 }
