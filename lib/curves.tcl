@@ -46,9 +46,7 @@ proc curves::extracted {folder} {
     if {![file readable $path]} {
         error "cell netlist $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [post::read_file $path]
     foreach cell {ota trim_dac} {
         if {![regexp -line "^\\* $cell, extracted" $text]} {
             error "$path does not hold $cell as extracted"
@@ -78,9 +76,7 @@ proc curves::conditions {folder} {
     if {![file readable $path]} {
         error "deck $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [post::read_file $path]
     if {![regexp -line {^\.temp\s+(\S+)} $text -> temp]} {
         error "$path sets no temperature"
     }

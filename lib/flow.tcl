@@ -1,5 +1,6 @@
 # Stock flow report figures
 package require json
+source [file join [file dirname [info script]] post.tcl]
 
 namespace eval flow {}
 
@@ -8,9 +9,7 @@ proc flow::read_json {path} {
     if {![file isfile $path]} {
         error "report $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [post::read_file $path]
     if {[catch {json::json2dict $text} values] || [catch {dict size $values}]} {
         error "report $path is garbled: not a JSON object"
     }
@@ -46,9 +45,7 @@ proc flow::drc_findings {path} {
     if {![file isfile $path]} {
         error "KLayout report $path is missing"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [post::read_file $path]
     if {![regexp {<report-database>.*</report-database>} $text]} {
         error "KLayout report $path is garbled: no report database"
     }
