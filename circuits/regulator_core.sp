@@ -39,6 +39,9 @@ xbuf VIN GND OUT_FOLLOW GATE_BUF SENSE RUN_H VBN VBP buffer
 xpass VIN GATE_PASS VOUT SENSE RUN_H pass_device
 xdiv VOUT FB GND divider
 
+* overshoot sink
+xsink VIN GND VOUT FB VREF LAG RUN_H RUNB_H VBP overshoot_sink
+
 * wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe
 * GATE: 500 um across the pass array; OUT: 80 um from the drawn OTA to the buffer and
 * compensation; FB: 150 um; VOUT: 600 um of wide bus

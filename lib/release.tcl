@@ -3,18 +3,34 @@ source [file join [file dirname [info script]] transient.tcl]
 
 namespace eval release {
     # vectors in the order the release deck writes them
-    variable names {vout load out lag gate}
+    variable names {vout load out lag gate sink}
 }
 
-# figures from the release waveforms
+# forced VOUT at which the sink first carries 1 mA, from the deck's (VOUT, sink) table
+proc release::trip {rows} {
+    set previous {}
+    foreach row $rows {
+        lassign $row vout current
+        if {$previous ne "" && [lindex $previous 1] < 1e-3 && $current >= 1e-3} {
+            lassign $previous vout0 current0
+            return [expr {$vout0 + (1e-3 - $current0) * ($vout - $vout0) / ($current - $current0)}]
+        }
+        set previous $row
+    }
+    error "the sink never reaches 1 mA over the forced range"
+}
+
+# figures from the release waveforms and the sink's trip
 # The release starts where the load has fallen 1% of the way to the light load. The
 # settled level is the mean over the last 2 us, and the time to 1% counts from the
-# release to the last moment outside 1% of that level.
-proc release::figures {columns} {
+# release to the last moment outside 1% of that level. The sink's delay runs from VOUT
+# crossing the trip to the sink's current reaching 10 mA.
+proc release::figures {columns trip} {
     set times [dict get $columns time]
     set end [lindex $times end]
     set vout [dict get $columns vout]
     set load [dict get $columns load]
+    set sink [dict get $columns sink]
     set heavy [lindex $load 0]
     set light [lindex $load end]
     if {$light >= $heavy} { error "the load does not fall" }
@@ -34,6 +50,12 @@ proc release::figures {columns} {
     set out_peak [transient::extreme $times [dict get $columns out] $t_release $end max]
     set lag_peak [transient::extreme $times [dict get $columns lag] $t_release $end max]
 
+    # sink: delay from the trip to 10 mA, peak current, and current before the release
+    set t_trip [transient::cross $times $vout $trip rise $t_release]
+    set t_full [transient::cross $times $sink 10e-3 rise $t_release]
+    set sink_peak [transient::extreme $times $sink $t_release $end max]
+    set sink_before [transient::mean $times $sink [expr {$t_release - 2e-6}] $t_release]
+
     return [dict create \
         vout_peak_v $peak \
         vout_dip_v $dip \
@@ -41,5 +63,9 @@ proc release::figures {columns} {
         vout_before_v $before \
         vout_final_v $final \
         out_peak_v $out_peak \
-        lag_peak_v $lag_peak]
+        lag_peak_v $lag_peak \
+        sink_trip_v $trip \
+        sink_delay_ns [expr {1e9 * ($t_full - $t_trip)}] \
+        sink_peak_ma [expr {1e3 * $sink_peak}] \
+        sink_before_na [expr {1e9 * $sink_before}]]
 }

@@ -27,7 +27,7 @@ set benches {
     {cal_switches {ron_out_kohm ron_inp_fb_kohm inject_mv leak_mv vph_v tau_ss_us} {}}
     {sequencer    {code_error residual_max_codes strobe_guard_ns level_up_delay_ns} {}}
     {offset_trim  {vos_mv trim_span_mv gain_db gain_db_high} {}}
-    {stability    {pm_deg pm_buffer_deg pm_gate_deg ugf_hz zout_peak_ratio} {iload=1e-5,1e-4,1e-3,1e-2}}
+    {stability    {pm_deg pm_buffer_deg pm_gate_deg ugf_hz valley_deg zout_peak_ratio} {iload=1e-5,1e-4,1e-3,1e-2}}
     {psrr         {psrr_db} {}}
     {dropout      {vout_v} {}}
     {disabled     {vout_v ibias_pin_v} {}}

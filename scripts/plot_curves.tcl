@@ -215,29 +215,32 @@ proc plot_release {} {
     global preamble caption
     set folder [curves::run_folder build/plots/release_ff_hot release ff_hot_edge_1e-07]
     curves::extracted $folder
+    set trip [release::trip [post::read_rows [file join $folder release_trip.txt] 2]]
     set columns [transient::read_table [file join $folder release.txt] $release::names]
-    set results [release::figures $columns]
+    set results [release::figures $columns $trip]
     set rows {}
-    foreach time [dict get $columns time] vout [dict get $columns vout] load [dict get $columns load] {
-        lappend rows [list [format %.5f [expr {$time * 1e6}]] $vout $load]
+    foreach time [dict get $columns time] vout [dict get $columns vout] load [dict get $columns load] \
+            sink [dict get $columns sink] {
+        lappend rows [list [format %.5f [expr {$time * 1e6}]] $vout $load [expr {1e3 * $sink}]]
     }
     write_data build/plot/release_ff_hot.dat $rows
-    foreach figure {vout_peak_v vout_dip_v t_settle_us vout_before_v vout_final_v} {
+    foreach figure {vout_peak_v vout_dip_v t_settle_us vout_before_v vout_final_v sink_trip_v sink_delay_ns} {
         note doc/release_ff_hot.png ff_hot release edge=1e-07 $figure [dict get $results $figure]
     }
     set script [string map [list @WIDTH@ 900 @HEIGHT@ 600 @PNG@ doc/release_ff_hot.png] $preamble]
     append script [string map [list @CAPTION@ $caption @DATA@ build/plot/release_ff_hot.dat \
         @PEAK@ [format %.3f [dict get $results vout_peak_v]]] {
 set multiplot layout 2,1 title "Load release 10 mA to 10 uA, 100 ns edge, 10 nF, ff\\_hot (@CAPTION@)"
-set xrange [0:120]
+set xrange [5:40]
 set ylabel "VOUT (V)"
 set key top right
 plot "@DATA@" using 1:2 with lines lw 2 title "VOUT, peak @PEAK@ V", \
      2.6 with lines dt 2 lc "black" title "2.6 V"
 set xlabel "time (us)"
-set ylabel "load (mA)"
-set yrange [-0.5:11]
-plot "@DATA@" using 1:3 with lines lw 2 lc "dark-green" title "load current"
+set ylabel "current (mA)"
+set yrange [-0.5:20]
+plot "@DATA@" using 1:3 with lines lw 2 lc "dark-green" title "load current", \
+     "@DATA@" using 1:4 with lines lw 1 lc "red" title "overshoot sink"
 unset multiplot
 }]
     draw release_ff_hot $script 900 600
