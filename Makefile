@@ -6,12 +6,22 @@ CORNER ?= tt
 BENCH ?= startup
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STARTUP_RUN := build/signoff/kilvane.sim.startup/spec/startup/tt
+CHECK_STARTUP_RUN := build/signoff/kilvane/spec/startup/tt
+PACKAGES := tcl tcllib gnuplot-nox patch rsync
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all rtl test sim startup layout layout-plot crossings plots model-records signoff check lock clean
+.PHONY: all packages rtl test sim startup layout layout-plot crossings plots model-records signoff check lock clean
 
 all: rtl
+
+# install the system packages, skipped when dpkg has them all
+packages:
+	@if [ "$$(dpkg-query -W -f='$${Status}\n' $(PACKAGES) 2>/dev/null | grep -c ' installed$$')" != $(words $(PACKAGES)) ]; then \
+		echo "packages: installing $(PACKAGES)"; \
+		export DEBIAN_FRONTEND=noninteractive; \
+		apt-get update -qq && apt-get install -y -qq $(PACKAGES) >/dev/null; \
+	fi
 
 # compile the calibration logic for d_cosim
 rtl: build/rtl/kilvane_ctrl.vvp
@@ -21,15 +31,15 @@ build/rtl/kilvane_ctrl.vvp: rtl/kilvane_ctrl.sv
 	iverilog -g2012 -s kilvane_ctrl_cosim -o $@ $<
 
 # the project's own tests
-test: rtl
+test: packages rtl
 	tclsh tests/run.tcl
 
 # one bench at one corner, for example make sim BENCH=stability CORNER=tt
-sim: rtl
+sim: packages rtl layout
 	tclsh scripts/sim.tcl $(BENCH) $(CORNER) $(CONFIG)
 
 # whole-circuit start-up at tt, with its plot
-startup: rtl
+startup: packages rtl layout
 	tclsh scripts/sim.tcl startup tt $(CONFIG)
 	tclsh scripts/plot_startup.tcl $(STARTUP_RUN)/startup.txt build/startup_tt.png
 
@@ -52,31 +62,32 @@ layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.rst
-crossings: rtl layout
+crossings: packages rtl layout
 	tclsh scripts/crossings.tcl doc/crossings.rst
 
 # the fitted model's long records at every corner, recorded in doc/model_records.rst
-model-records: layout
+model-records: packages rtl layout
 	tclsh scripts/model_records.tcl
 
 # the datasheet's curves at their corners, into doc/
-plots: rtl layout
+plots: packages rtl layout
 	tclsh scripts/plot_curves.tcl $(CONFIG)
 
 # every configuration, whole
-signoff: rtl layout
+signoff: packages rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-# what CI runs
-check: rtl test signoff
+# what CI runs, with the start-up plot from the run's own tt waveforms
+check: packages rtl layout test signoff
+	tclsh scripts/plot_startup.tcl $(CHECK_STARTUP_RUN)/startup.txt build/startup_tt.png
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 # refresh the locked copies
-lock:
+lock: packages
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:

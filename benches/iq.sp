@@ -34,7 +34,8 @@ resr COUT 0 10m
 * operating point converges; 1 TOhm draws picoamperes, far below leakage.
 option rshunt=1e12
 set num_threads=1
-tran 10n 80u
+* Give TMAX, because without it ngspice holds every step to TSTEP.
+tran 10n 80u 0 500n
 let ivin = -i(vin)
 let ivddl = -i(vddl)
 let ibias = -i(vbias)

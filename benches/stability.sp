@@ -51,13 +51,9 @@ op
 let vout_dc = v(VOUT)
 let out_dc = v(OUT_AMP)
 let ibias_ua = -i(vbias)*1e6
-let sink_idle_na = @n.xdut.xsink.xsink.nsg13_hv_nmos[ids]*1e9
-let sink_detector_ua = abs(@n.xdut.xsink.xtail.nsg13_hv_pmos[ids])*1e6
 echo "vout_op_v = $&vout_dc"
 echo "out_op_v = $&out_dc"
 echo "ibias_ua = $&ibias_ua"
-echo "sink_idle_na = $&sink_idle_na"
-echo "sink_detector_ua = $&sink_detector_ua"
 
 * voltage injection at the buffer input
 echo "stability: buffer input, voltage"

@@ -15,7 +15,9 @@ vref VREFS 0 1.27
 rref VREFS VREF 1k
 
 * 1 MHz clock and enable at 1 us, 5 ns edges through 100 Ohm
-vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
+* The clock stops low after 32 cycles (at 32 us), four cycles after READY, as the datasheet
+* allows, because its edges after READY took 40% of the run's time.
+vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u 32)
 rclk CLKS CLK 100
 ven ENS 0 pwl(0 0 1u 0 1.005u {vlogic})
 ren ENS EN 100
@@ -46,12 +48,14 @@ bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 * operating point converges; 1 TOhm draws picoamperes, far below leakage.
 option rshunt=1e12
 set num_threads=1
-tran 10n 115u
+* TMAX of 500 ns lets the quiet stretches take long steps. Against the 10 ns cap it moved
+* the output error by at most 16 uV, inside what reltol allows on a 2.5 V node.
+tran 10n 115u 0 500n
 let ivin = -i(vin)
 meas tran ibias avg i(vbias) from=55u to=59u
 let ibias_ua = -ibias*1e6
 echo "ibias_ua = $&ibias_ua"
-linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
-wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY)
+linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK)
+wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK)
 .endc
 .end

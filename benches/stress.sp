@@ -20,8 +20,6 @@ vzero ZERO 0 0
 xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP regulator
 
 * output capacitor and load
-
-* output capacitor and load
 cout VOUT 0 10n
 * The load fades out below 0.1 V, as a real one does.
 bload VOUT 0 i = {iload} * tanh(v(VOUT) / 50m)
@@ -33,6 +31,12 @@ echo "stress: operating point"
 op
 let vout = v(VOUT)
 echo "vout_v = $&vout"
+
+* overshoot sink and its detector while regulating
+let sink_idle_na = @n.xdut.xcore.xsink.xsink.nsg13_hv_nmos[ids]*1e9
+let sink_detector_ua = abs(@n.xdut.xcore.xsink.xtail.nsg13_hv_pmos[ids])*1e6
+echo "sink_idle_na = $&sink_idle_na"
+echo "sink_detector_ua = $&sink_detector_ua"
 
 * write every device's current and voltages for the post script
 show n : ids vds vgs > stress.txt

@@ -25,6 +25,7 @@ Block diagram
    │                             ├─[compensation] Rz+Cc to VOUT and VIN, Rp+Cp to VIN
    │                             └─[comparator] against VREF ─[level_down]─► CMP
    └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
+         FB, VREF ─[overshoot_sink]─ NMOS from VOUT to GND, and 8 uA into the lag node
 
   EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                               └─► READY, CODE[4:0]
@@ -198,6 +199,33 @@ where it is until the clock runs again.
    extracted, logic in Icarus through d_cosim). From ``make startup`` at commit 99b4f1b,
    whose circuits are those described here.
 
+Load release
+------------
+
+The pass device can only source current, so when the load falls faster than the loop can
+turn it down, the excess charges the output capacitor. An overshoot sink discharges it.
+A comparator watches FB against VREF and trips when VOUT is about 22 mV above its
+regulated level (18 mV at ss_cold, 26 mV at ff_hot). It then turns on a 30 um NMOS from
+VOUT to GND, which carries 12.6 mA at ss_cold and 18.4 mA at ff_hot, and steers 8 uA
+into the lag node so that the loop turns the pass device down within a few
+microseconds. The detector draws 2 uA from VIN, and while the output regulates the sink
+conducts about 1 nA at ff_hot. The sink is off while EN is low and during calibration.
+
+After a 10 mA to 10 uA release with a 100 ns edge, the sink carries 10 mA 61 to 64 ns
+after VOUT crosses its trip, and VOUT peaks at 2.574 V at ff_hot. The sink then switches
+on and off while the loop turns the pass device down, and VOUT swings between about
+2.474 and 2.574 V at first, less as the pass current falls. At ff_hot the last switching
+is 14 us after the release, and VOUT is then within 1% of its final level. With a 1 us
+edge the peak is 2.570 V at ff_hot. Note that during this interval the output can dip
+below 2.475 V for tens of nanoseconds at a time.
+
+.. figure:: release_ff_hot.png
+   :width: 90%
+
+   Output and sink current during a 10 mA to 10 uA release with a 100 ns edge at ff_hot:
+   peak 2.574 V, within 1% after 14.0 us (transistors, OTA and trim DAC extracted,
+   ``make plots`` on the circuits of commit 3920434).
+
 Electrical characteristics
 --------------------------
 
@@ -212,11 +240,6 @@ ngspice on the transistors, with the OTA and the trim DAC extracted from their l
 the model row, which compares the model with the transistors.
 
 .. include:: characteristics.rst
-
-Two of the project's own rows are not met. After a 10 mA to 10 uA load release, the
-output peaks above 2.6 V and takes longer than 40 us to settle within 1% at ff_hot,
-because the pass device cannot sink current and only the light load and the divider
-discharge the capacitor. The table gives both figures.
 
 Calibration logic
 -----------------
@@ -234,14 +257,16 @@ output after reset.
 Typical curves
 --------------
 
-The curves from the transistors were made by ``make plots`` and those from the model by
-``make model-records``, both run at commit 4eed2ee.
+The curves from the transistors were made by ``make plots`` on the circuits of commit
+3920434, and those from the model by ``make model-records`` at commit 4eed2ee, before the
+overshoot sink was added. The sink is off in the regulating state, and the model does not
+hold it.
 
 .. figure:: loopgain_tt.png
    :width: 90%
 
    Loop gain at tt, opened at the buffer input, at 10 uA (72.8 degrees at 82.8 kHz) and
-   10 mA (56.2 degrees at 1.59 MHz) (transistors, OTA and trim DAC extracted).
+   10 mA (55.7 degrees at 1.59 MHz) (transistors, OTA and trim DAC extracted).
 
 .. figure:: rejection_tt.png
    :width: 90%
@@ -249,12 +274,6 @@ The curves from the transistors were made by ``make plots`` and those from the m
    Supply rejection against frequency at 10 mA at the three corners, 37.2 dB (tt),
    37.2 dB (ss_cold) and 36.3 dB (ff_hot) at 100 kHz (transistors, OTA and trim DAC
    extracted).
-
-.. figure:: release_ff_hot.png
-   :width: 90%
-
-   Output during a 10 mA to 10 uA load release with a 100 ns edge at ff_hot: peak 2.695 V,
-   dip 2.458 V, within 1% after 72.5 us (transistors, OTA and trim DAC extracted).
 
 .. figure:: model_trim_transfer.png
    :width: 90%

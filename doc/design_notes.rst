@@ -227,6 +227,154 @@ and 11.4 pA at ff_hot (an operating-point probe of the ``stability`` deck), and 
 0.50 to 0.88 V below the clamp's level. The OTA's own gain over the whole range, without
 the buffer, is the ``ota_gain`` row of ``signoff/ota.toml``: 76.0 dB or more.
 
+Phase valley at light load
+--------------------------
+
+Below the lag zero the loop has two integrators, so its phase dips toward -180 degrees
+at a few kilohertz while the loop gain is still 40 to 60 dB. The loop is stable as long
+as the phase stays clear of -180 degrees wherever the gain exceeds 1, but a dip that
+reached it would make the loop conditionally stable. The stability bench prints
+``valley_deg``, the least distance of the unwrapped phase from an odd multiple of 180
+degrees over the points where the loop gain is 1 or more, taken at both breaks, and keeps
+the smaller one (``valley_buffer_deg`` and ``valley_gate_deg`` are each break's own, and
+``valley_hz`` is where the worse one lies). The unity crossings count at their
+interpolated phase, so the figure is never larger than the same break's margin, and at
+10 mA, where the phase falls steadily to the crossover, it equals ``pm_deg``. On the
+circuits before the overshoot sink the lowest reading was 10.91 degrees at ff_hot and
+10 uA (-169.1 degrees at 2.5 kHz, with 43 dB of loop gain), and the other corners at
+10 uA and 100 uA read 13.0 to 23.4 degrees (``stability`` at tt, ss_cold, ff_hot and at
+ss_cold with 3.6 V and -40 C, OTA and trim DAC extracted). The sink's input pair also
+loads FB, and with it the same bench reads 10.89 degrees at ff_hot and 10 uA,
+and 53.85 degrees of margin at ss_cold and 10 mA against 54.21 before. The row holds
+with less than a degree to spare, so the compensation is the first thing to look at if a
+later block moves it.
+
+Overshoot sink
+--------------
+
+The release rows stayed missed after the three attempts above, because the pass device
+cannot sink and the overshoot was discharged by 35 uA alone. ``circuits/overshoot_sink.sp``
+now adds an NMOS from VOUT to ground, driven by a detector of FB against VREF that is off
+while RUN is low.
+
+The peak is budgeted at ff_hot with the 100 ns edge, where VOUT rises fastest and the
+detector's trip, which grows with temperature, is highest:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - mV above 2.5 V
+   * - Worst regulated error (``output_error_mismatch``, 4.80 mV)
+     - 5
+   * - Detector trip at ff_hot, nominal (13.0 mV at FB, over 30 draws of the detector
+       alone; ``release`` reads 2.5265 V, 24.1 mV above its regulated level)
+     - 25.6
+   * - Three sigma of the trip (1.62 mV at FB, the same 30 draws)
+     - 9.6
+   * - Rise from the trip until the sink stops VOUT (``release``, ff_hot, 100 ns edge:
+       64 ns, the peak 47.2 mV above the trip)
+     - 47.2
+   * - Peak, against the 2.59 V that the budget allows below 2.6 V
+     - 87.4
+
+VOUT crosses the trip at about 0.7 V/us, so the 64 ns from the trip to 10 mA costs about
+45 mV. Most of that delay is the detector's first stage, whose 2 uA tail must slew
+DETECT from ground to the first inverter's threshold while its input ramps through the
+trip, so the delay falls only as the square root of the tail current. The output stage
+is a pair of CMOS inverters. With DETECT at ground the first inverter's NMOS is off and
+the second's PMOS is off, so the stage draws no current at rest and pulls the sink's gate
+either way with milliamperes when it switches. The gate of the 30 um sink swings to VIN,
+where the hv NMOS is in velocity saturation. That gives 12.6 mA at ss_cold and 18.4 mA at
+ff_hot from the supply alone, with no reference to set it. The detector draws 2.0 uA
+(``sink_detector_ua``) and the idle sink 1 nA at ff_hot (``sink_idle_na``).
+
+The trip comes from six input units on FB against five on VREF, so it is nearly PTAT:
+9.0, 11.0 and 13.0 mV at FB at ss_cold, tt and ff_hot. With a 2 um long NMOS mirror the
+trip's sigma was 3.8 to 4.2 mV at FB, and at ss_cold one draw in 30 tripped below VREF,
+which would have put the sink on while regulating. The mirror is now 8 um long, which
+brought it to 1.5 to 1.6 mV (30 draws of the detector alone at ss_cold and ff_hot, probe
+decks of the same form as ``release``).
+
+Two failures were met on the way.
+
+- With the sink alone, the release at ff_hot peaked at 2.568 V but VOUT was still 11 mV
+  high 60 us later, at the end of the run. The sink clipped VOUT at its trip, about 25 mV
+  above regulation, so the error amplifier saw only that error and charged the 40 pF lag
+  capacitor at about 15 mV/us. VOUT chattered around the trip for about 25 us and then
+  fell slowly. While the sink
+  conducts, a switch now also steers four bias units (8 uA) into the lag node, which
+  turns the pass device down within a few microseconds. The same run then settled in
+  11 us.
+- The boost's switch was first placed between its current source and the lag node. At
+  ss_cold ngspice stopped with a time step too small as the switch opened, with the
+  source's drain sitting at VIN. The switch now sits on the source side, as the
+  detector's tail switch does.
+
+While the sink conducts it forms a loop of its own with the output capacitor. It is a
+comparator loop, so it has no small-signal margin to show. It is judged on the release
+waveforms, at every corner with both edges and over 20 mismatch samples at ff_hot. VOUT
+chatters around the trip, between 2.474 and 2.574 V at first at ff_hot, and the swing
+shrinks as the boost turns the pass device down. The last switching is 14 us after the
+release at ff_hot and 5 to 10 us at the other corners, and VOUT then settles with no
+further switching. The chatter's swing is the detector's delay times the slope of VOUT,
+in both directions, so it falls only with a faster detector or a weaker sink.
+The same run at each corner and 100 ns edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip (V)
+     - Delay to 10 mA (ns)
+     - Peak (V)
+     - Dip (V)
+     - Time to 1% (us)
+   * - tt
+     - 2.5212
+     - 61.2
+     - 2.5620
+     - 2.4771
+     - 10.4
+   * - ss_cold
+     - 2.5179
+     - 61.0
+     - 2.5523
+     - 2.4811
+     - 5.8
+   * - ff_hot
+     - 2.5265
+     - 64.2
+     - 2.5737
+     - 2.4735
+     - 14.0
+
+Over 20 mismatch samples at ff_hot the peak was 2.5706 to 2.5778 V and the time to 1%
+10.8 to 18.8 us. The release bench keeps the trim at mid code, so each sample regulates
+with its amplifier's raw offset (2.500 to 2.506 V), which is worse than a calibrated
+macro. With the 1 us edge the delay reads 143 to 195 ns, because VOUT crosses the trip
+more slowly, and the peak is lower (2.5703 V at ff_hot). These figures are from
+``signoff sim signoff/kilvane.toml release --samples 20`` on the circuits of the commit
+that added the sink, OTA and trim DAC extracted.
+
+A boost of twelve units (24 uA) was tried to shorten the chatter. At ff_hot it settled in
+7.2 us, but at tt the operating point failed and at ss_cold the transient stopped with a
+time step too small at 5.5 us after the release, both reported at VREF, which reaches the
+lag node through the calibration switches. The boost stays at four units, which converged
+in every run here.
+
+The release and stability benches were also run at four crossings with the 100 ns edge
+and at 10 uA and 10 mA. The weakest sink is at ss, 2.9 V and 105 C, where it carries
+10.4 mA and the release settles in 17.3 us with a peak of 2.5705 V. At ff, 3.6 V and
+-40 C it carries 22.1 mA and the dip is deepest, 2.4702 V. The peak was 2.5556 to
+2.5708 V and the time to 1% 7.2 to 17.3 us over the four, and the least phase valley
+10.99 degrees (ff, 2.9 V, 105 C, 10 uA).
+
+The bench finds the trip in the same instance as the release. It forces VOUT up through
+1 mOhm in 1 mV steps and takes the level where the sink passes 1 mA. The sweep starts 2 mV
+above the regulated level, because Newton's method failed where the forced output
+crossed that level (tt, 2.50225 V, a time step too small in the DC sweep).
+
 Stress on the wind-up detector
 ------------------------------
 
@@ -339,3 +487,35 @@ In Icarus 13 ``$isunknown`` of a concatenation (``{a, c}``) returns 1 even when 
 is known, so a reset test built on it would count known outputs as unknown. The benches
 test for X with ``^{...} === 1'bx`` instead. A copy of the logic with ``code`` left out of
 the reset, run through the bench, gave 75 unknown outputs.
+
+Simulation cost of the start-up bench
+-------------------------------------
+
+CI took about 256 CPU-minutes, and about 60% of it went to the 43 runs of ``startup``
+(three corners and 20 mismatch samples at each of ss_cold and ff_hot). The bench's clock
+ran to the end of the 115 us run, and each of its edges is a breakpoint at which ngspice
+cuts the time step. The bench now stops CLK low after 32 cycles, at 32 us, which the
+datasheet allows once READY is asserted. READY rises at 27.5 us at every corner and
+sample, because the logic counts cycles from the synchronised EN, so the clock still runs
+through calibration, release and soft start with four cycles to spare. The start-up
+figures fail when READY rises after the clock's last edge, so a longer sequence cannot
+pass unnoticed. In ``signoff sim`` runs of ``startup`` on commit 3dda2f0 with and without
+the clock stop, a run at tt took 131.5 CPU-seconds in place of 218.0, and every printed
+figure at tt, ss_cold and ff_hot agreed to four digits.
+
+ngspice caps the step at TSTEP when no TMAX is given, so ``tran 10n 115u`` never steps
+more than 10 ns. With the clock stopped, a TMAX of 500 ns took a run at tt to about
+95 CPU-seconds. It moved the output error by at most 16 uV (3.9975 against 3.9812 mV at
+ss_cold), inside what reltol allows on a 2.5 V node, and left the start-up time and peak
+unchanged to four digits. Figures read on the soft-start ramp itself moved more, because
+they sample a fast edge at a fixed time (VOUT 15 us after enable, 38.2 against 43.4 mV at
+tt), and no row reads them. ``iq`` takes the same TMAX, which cut its run at tt from 160
+to 134 CPU-seconds and moved no figure by more than half a unit in the fourth digit.
+``reenable`` keeps its 10 ns cap, because the same TMAX moved its output at release by
+about 1%. The release deck steps at most 200 ns and starts its release at 10 us.
+
+The crossed comparator, the first planted fault, was caught by ``regulates_tt`` until
+the overshoot sink came in. With every trial decided the wrong way the search ends at
+code 31, the loop aims about 37 mV high, and the sink's boost then holds VOUT at its
+trip, 2.516 V at tt, inside the row's limits. The fault now names ``output_error``, which
+it fails at every corner (18.0 to 20.8 mV, ``startup`` with the patch applied).

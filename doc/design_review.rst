@@ -234,3 +234,101 @@ README's table names, or from ``doc/crossings.rst``.
      - serious
      - The project's row ``phase_margin_cold_high_supply`` at 3.6 V and -40 C at every corner.
      - ``stability`` at that crossing: 53.0 degrees at ss_cold and 10 mA. Met.
+
+Review of the second and third landings
+---------------------------------------
+
+The landed design, with the OTA and trim DAC drawn and extracted, the model, the logic
+flow and the datasheet, was read as netlists, benches and plots and simulated with
+``signoff sim``. Its findings are E1 to E6. A reading of the plan for the protection, the
+sleep state and the drawn power stage gave D1 to D5. Rows marked open belong to work that
+has not been built yet and stand in ``signoff/pending``. Figures are from
+``signoff sim`` runs on the circuits of commit 3920434, OTA and trim DAC extracted, unless
+a row names the ``make check`` run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and status
+   * - E1
+     - 10 uA, ff_hot: below the crossover the phase falls to -169 degrees near 2.5 kHz
+       with 43 dB of loop gain. It does not cross -180 degrees, but nothing printed it.
+     - moderate
+     - ``stability`` prints ``valley_deg`` at both breaks. The project's rows
+       ``phase_valley`` and ``phase_valley_cold_high_supply`` hold it to 10 degrees, and
+       ``make crossings`` records it.
+     - ``stability``: 10.89 degrees at ff_hot and 10 uA with the sink in, 13.3 at the
+       cold high-supply crossing. Met, with less than a degree to spare.
+   * - E2
+     - VOUT shorted through 0.1 Ohm draws 113 mA at ff_hot, bounded only by the sense
+       current fed into GATE.
+     - serious
+     - A designed current limit with a retry in the logic (D1).
+     - Open: the current limit and the short bench are not built.
+   * - E3
+     - ff_hot, 10 mA to 10 uA with a 100 ns edge: 2.695 V peak and 72.5 us to 1%,
+       because the pass device cannot sink.
+     - serious
+     - ``overshoot_sink``: a comparator on FB against VREF drives a 30 um NMOS from VOUT
+       to ground and, while it conducts, steers 8 uA into the lag node. Off while RUN is
+       low.
+     - ``release`` at every corner and both edges: peak 2.5737 V at most, 15.5 us to 1%
+       at most; over 20 samples at ff_hot 2.5778 V and 18.8 us. Met.
+   * - E4
+     - Every row: the pass gate, OUT, FB and VOUT carry estimated wire loads, and 85% of
+       the area is an estimate.
+     - moderate
+     - Draw the pass device, buffer, divider and compensation and extract them.
+     - Open: not drawn yet.
+   * - E5
+     - A fresh clone: ``make startup`` stops for want of the layouts, then for want of
+       gnuplot; ``make sim`` has the same gap.
+     - moderate
+     - Every target builds what it uses. ``make packages`` installs the apt packages,
+       and ``make startup``, ``make check`` and ``.ci/run`` call it. ``make check`` draws
+       the start-up plot from its own run.
+     - Both commands from a fresh clone with an empty HOME. Fixed.
+   * - E6
+     - ``.ci/run`` installed tcl but not tcllib, which the flow and datasheet scripts
+       require.
+     - moderate
+     - tcllib is in ``make packages``.
+     - ``.ci/run``. Fixed.
+   * - D1
+     - ff_hot, 10 uA, VOUT shorted for 50 us and released: OUT and the lag node wind down,
+       the pass device still carries the limit, and VOUT would rise to about 3.5 V.
+     - serious
+     - The limit's flag reaches the logic, which drops RUN, waits and reruns the release.
+     - Open: the current limit is not built.
+   * - D2
+     - ff_hot, 100 ns edge: a trip 30 to 60 mV above 2.5 V plus 100 ns at 1 V/us gives
+       2.63 to 2.66 V before the regulated error is added.
+     - serious
+     - A worked peak budget (design notes): 5 mV error, 25.6 mV trip, 9.6 mV three
+       sigma, 47.2 mV rise, 2.587 V against 2.59 V. The detector's output stage is a pair
+       of inverters with no current at rest.
+     - ``release`` prints ``sink_delay_ns``: 61 to 64 ns with the 100 ns edge. Met.
+   * - D3
+     - SLEEP falls with VOUT at 0 V or 2.0 V: the bias, the preset and the soft start
+       add up to 13 to 26 us.
+     - serious
+     - A line-by-line wake budget, the preset overlapping the synchroniser, and the
+       soft-start node following FB while asleep.
+     - Open: sleep is not built.
+   * - D4
+     - SLEEP rises and CLK stops a cycle later: the synchroniser never passes SLEEP.
+     - serious
+     - An ASLEEP output; CLK may stop only after it rises.
+     - Open: sleep is not built.
+   * - D5
+     - ff_hot, 3.6 V: a plain limit comparator puts 3.6 V across its conducting mirror.
+     - serious
+     - Cascode the limit's mirror; check the sink's detector the same way.
+     - The sink's detector: ``stress`` at ff_hot covers it, and its conducting devices
+       have at most 1.79 V from drain to source (the tail source) at 10 uA, since DETECT
+       rests near ground. The limit: open.

@@ -3,12 +3,31 @@ source [file join [file dirname [info script]] transient.tcl]
 
 namespace eval startup {
     # vectors in the order the startup deck writes them
-    variable names {vout gate out en run load ivin code4 code3 code2 code1 code0 ready}
+    variable names {vout gate out en run load ivin code4 code3 code2 code1 code0 ready clk}
     variable nominal 2.5
 }
 
+# last time at which the clock crosses level, either way
+proc startup::clock_stop {times clock level} {
+    set stop {}
+    set previous_time {}
+    foreach time $times value $clock {
+        if {$previous_time ne "" && (($previous_value < $level && $value >= $level)
+                || ($previous_value > $level && $value <= $level))} {
+            set share [expr {($level - $previous_value) / double($value - $previous_value)}]
+            set stop [expr {$previous_time + $share * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    if {$stop eq ""} { error "the clock never toggles" }
+    return $stop
+}
+
 # figures from the start-up waveforms
-# vlogic is the logic supply, for the thresholds of EN, RUN and the code pins.
+# vlogic is the logic supply, for the thresholds of EN, RUN, READY, CLK and the code pins.
+# The bench may stop the clock once READY is asserted, so READY must rise before the
+# clock's last edge or the figures fail.
 # The load step starts where the load has moved 1% of the way to the heavy load.
 # The light load is read over the 2 us before that, the heavy load over the
 # 2 us before the end, so each is read at least 50 us after it is set.
@@ -28,6 +47,16 @@ proc startup::figures {columns vlogic} {
     set t_step [transient::cross $times $load [expr {$light + 0.01 * ($heavy - $light)}] rise]
     if {$t_step - $t_enable < 50e-6 || $end - $t_step < 50e-6} {
         error "each load must last at least 50 us after it is set"
+    }
+
+    # READY before the clock stops
+    if {[catch {transient::cross $times [dict get $columns ready] $half rise $t_enable} t_ready]} {
+        error "READY never rises"
+    }
+    set t_clock_stop [startup::clock_stop $times [dict get $columns clk] $half]
+    if {$t_ready >= $t_clock_stop} {
+        error [format "READY rises at %.3f us, after the clock stops at %.3f us" \
+            [expr {1e6 * $t_ready}] [expr {1e6 * $t_clock_stop}]]
     }
 
     # regulated values and errors

@@ -38,10 +38,18 @@ set lines {
         "at most 10 (project)"
     {stress} "Largest steady drain-source voltage, conducting device" "ff_hot, 10 uA and 10 mA" V max
         "at most 3.3 (project)"
-    {release_peak} "Peak output after a load release" "10 mA to 10 uA, 1 us and 100 ns edges" V max
-        "at most 2.6 (project, not met)"
-    {release_settle} "Settling after a load release" "to within 1%, 10 mA to 10 uA" us max
-        "at most 40 (project, not met)"
+    {release_peak release_peak_mismatch} "Peak output after a load release" "10 mA to 10 uA, 1 us and 100 ns edges, corners and 20 samples at ff_hot" V max
+        "at most 2.6 (project)"
+    {release_settle release_settle_mismatch} "Settling after a load release" "to within 1%, 10 mA to 10 uA, corners and 20 samples at ff_hot" us max
+        "at most 40 (project)"
+    {sink_strength} "Overshoot sink current" "gate at VIN, after a release" mA min
+        "at least 10 (project)"
+    {sink_detector} "Overshoot detector current" "regulating, 10 uA to 10 mA" uA max
+        "at most 3 (project)"
+    {sink_idle} "Overshoot sink current while regulating" "10 uA to 10 mA" nA max
+        "at most 100 (project)"
+    {phase_valley phase_valley_cold_high_supply} "Phase valley" "least distance from -180 degrees above unity loop gain, corners and 3.6 V at -40 C" deg min
+        "at least 10 (project)"
     {undershoot} "Undershoot" "0.1 to 5 mA step, 1 us edge" mV max
         "at most 100 (stretch, not met)"
 }

@@ -14,7 +14,10 @@ if {[auto_execok gnuplot] eq ""} {
 
 # read the table and work out the code at each point
 puts "plot: reading $table"
-set columns [transient::read_table $table $startup::names]
+if {[catch {transient::read_table $table $startup::names} columns]} {
+    puts stderr "plot: $columns"
+    exit 1
+}
 file mkdir build/plot
 set data build/plot/startup.dat
 set channel [open $data w]

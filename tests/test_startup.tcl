@@ -1,9 +1,9 @@
 # Start-up figure tests
 source [file join [file dirname [info script]] .. lib startup.tcl]
 
-# synthetic start-up: EN at 1 us, release at 14 us, first-order rise with tau,
-# light load to 60 us, heavy load to 115 us
-proc synthetic {tau light_vout heavy_vout {bump 0.0} {edge 0.0}} {
+# synthetic start-up: EN at 1 us, release and READY at 14 us, first-order rise with tau,
+# light load to 60 us, heavy load to 115 us, 1 MHz clock from 0.5 us to clock_stop
+proc synthetic {tau light_vout heavy_vout {bump 0.0} {edge 0.0} {clock_stop 40e-6}} {
     set columns [dict create]
     foreach name [concat time $startup::names] { dict set columns $name {} }
     for {set index 0} {$index <= 11500} {incr index} {
@@ -33,6 +33,8 @@ proc synthetic {tau light_vout heavy_vout {bump 0.0} {edge 0.0}} {
             dict lappend columns $name $level
         }
         dict lappend columns ready $run
+        set phase [expr {fmod($time - 0.5e-6, 1e-6)}]
+        dict lappend columns clk [expr {($time >= 0.5e-6 && $time < $clock_stop && $phase < 0.5e-6) ? 1.2 : 0.0}]
     }
     return $columns
 }
@@ -81,6 +83,35 @@ harness::check "an output that never enables fails" {
 
 harness::check "an output still outside the band at the step fails" {
     harness::fails [list startup::figures [synthetic 40e-6 2.5 2.5] 1.2] "*still outside*"
+}
+
+harness::check "a clock that stops after READY passes, one that stops before fails" {
+    set result [startup::figures [synthetic 2.5e-6 2.503 2.493 0.0 0.0 15e-6] 1.2]
+    harness::near [dict get $result ready] 1 0 "READY at the end"
+    harness::fails [list startup::figures [synthetic 2.5e-6 2.503 2.493 0.0 0.0 13e-6] 1.2] \
+        "*READY rises at 13.995 us, after the clock stops at 12.995 us*"
+}
+
+harness::check "the clock's last edge, not its first, is where it stops" {
+    harness::fails [list startup::figures [synthetic 2.5e-6 2.503 2.493 0.0 0.0 10e-6] 1.2] \
+        "*after the clock stops at 9.995 us*"
+}
+
+harness::check "a clock running to the end passes" {
+    set result [startup::figures [synthetic 2.5e-6 2.503 2.493 0.0 0.0 1.0] 1.2]
+    harness::near [dict get $result t_settle_us] [expr {13.0 + 2.5 * log(100.0)}] 0.1 "settling time"
+}
+
+harness::check "READY that never rises fails" {
+    set columns [synthetic 3e-6 2.5 2.5]
+    dict set columns ready [lrepeat [llength [dict get $columns time]] 0.0]
+    harness::fails [list startup::figures $columns 1.2] "*READY never rises*"
+}
+
+harness::check "a clock that never toggles fails" {
+    set columns [synthetic 3e-6 2.5 2.5]
+    dict set columns clk [lrepeat [llength [dict get $columns time]] 1.2]
+    harness::fails [list startup::figures $columns 1.2] "*never toggles*"
 }
 
 harness::check "a table with a missing column fails" {

@@ -18,6 +18,7 @@ load and high temperature.
   │                             ├─[compensation] Rz+Cc, half to VOUT, half to VIN; Rp+Cp to VIN
   │                             └─[comparator] against VREF ─[level_down]─► CMP
   └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
+        FB, VREF ─[overshoot_sink]─ NMOS from VOUT to GND, and 8 uA into the lag node
 
  EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                              └─► READY, CODE[4:0]
@@ -36,6 +37,13 @@ divider string cancels the string's own pole on FB. The loop is judged where it 
 at the buffer's input and at the pass gate, whichever margin is smaller. A clamp on OUT,
 driven by a copy of the follower's current and on only while RUN is high, stops OUT
 winding up towards VIN when a load release turns the pass device off.
+
+The pass device cannot sink current, so an overshoot sink discharges VOUT after a fast
+load release. A comparator of FB against VREF trips about 22 mV above the regulated
+output, turns on a 30 um NMOS from VOUT to ground (12.6 mA at ss_cold, 18.4 mA at
+ff_hot) and steers 8 uA into the lag node so that the loop turns the pass device down
+within a few microseconds. Its output stage is a pair of inverters, which draw no current
+at rest, and the detector draws 2 uA. It is off while RUN is low.
 
 The OTA and the trim DAC are drawn by a Magic script from the kit's device generators
 (`layout/`), and every row simulates them as extracted from their layouts. The
@@ -118,26 +126,36 @@ The drawn cells, from `signoff run` on their own configurations in the same run:
 
 ## Running it
 
-These commands need the tools of this machine: ngspice 45, Icarus Verilog, Tcl with
-tcllib, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`), OpenVAF, the
-OpenROAD flow scripts under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK under
-`PDK_ROOT`, gnuplot for the plots, and `signoff`, the project's sign-off command (read
-`signoff help`). Only a run that ends SIGNOFF PASS is
-signed off. A run that ends SIGNOFF OPEN has met every row that is not in
+These commands need the tools of this machine: ngspice 45, Icarus Verilog, Magic,
+Netgen, KLayout with its Python module (`PYTHON_EXE`), OpenVAF, the OpenROAD flow scripts
+under `FLOW_HOME` with OpenROAD and Yosys, the IHP SG13G2 PDK under `PDK_ROOT`, and
+`signoff`, the project's sign-off command (read `signoff help`). Only a run that ends
+SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has met every row that is not in
 `signoff/pending`.
 
+The Debian packages that the scripts use (tcl, tcllib, gnuplot-nox, patch and rsync) are
+installed by the `packages` target, which every target that needs them calls first. It
+returns at once when dpkg lists every package as installed, and otherwise runs apt-get,
+which needs root. On a fresh machine without root, run it once with sudo:
+
+```
+sudo make packages
+```
+
 The main job is the whole-circuit start-up at tt: the logic runs in ngspice through
-d_cosim, calibrates, releases the loop at 10 uA and then takes a 10 mA step. It writes
-`build/startup_tt.png` with VOUT, GATE, OUT and the trim code.
+d_cosim, calibrates, releases the loop at 10 uA and then takes a 10 mA step. It builds
+the logic and the layouts if they are missing, and writes `build/startup_tt.png` with
+VOUT, GATE, OUT and the trim code.
 
 ```
 make startup
 ```
 
-What CI runs: build the logic and the layouts, run the project's own tests, run
-`signoff run` on each configuration in `signoff/` (`kilvane.toml` for the whole regulator,
-`ota.toml` and `trim_dac.toml` for the drawn cells with DRC, LVS and one row each), and
-print the open items.
+What CI runs: install the packages, build the logic and the layouts, run the project's
+own tests, run `signoff run` on each configuration in `signoff/` (`kilvane.toml` for the
+whole regulator, `ota.toml` and `trim_dac.toml` for the drawn cells with DRC, LVS and one
+row each), draw `build/startup_tt.png` from the start-up waveforms at tt of that run, and
+print the open items. The plot fails if the run left no such waveforms.
 
 ```
 make check
