@@ -196,8 +196,8 @@ where it is until the clock runs again.
    :width: 90%
 
    Start-up at tt with 10 uA, followed by a 10 mA step (transistors, OTA and trim DAC
-   extracted, logic in Icarus through d_cosim). From ``make startup`` at commit 99b4f1b,
-   whose circuits are those described here.
+   extracted, logic in Icarus through d_cosim). From the start-up waveforms at tt of the
+   ``make check`` run of commit 18403ce. The bench stops CLK at 32 us, after READY.
 
 Load release
 ------------
@@ -229,7 +229,7 @@ below 2.475 V for tens of nanoseconds at a time.
 Electrical characteristics
 --------------------------
 
-The table below is generated from the ``make check`` run of commit 4eed2ee (``.ci/run`` on
+The table below is generated from the ``make check`` run of commit 18403ce (``.ci/run`` on
 a clean clone). It gives the least, typical and greatest value of each figure over the three
 corners (tt at 3.3 V and 27 C, ss_cold at 2.9 V and -40 C with worst-case passives,
 ff_hot at 3.6 V and 105 C with best-case passives), over the crossings that a row names,
@@ -348,6 +348,9 @@ Area
      - estimate
    * - Buffer, bias, comparator, switches and 13 level shifters
      - 6,100 um2
+     - estimate
+   * - Overshoot sink, its detector and the lag boost
+     - 600 um2
      - estimate
    * - Total with 20% for wiring
      - about 0.11 mm2

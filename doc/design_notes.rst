@@ -357,6 +357,11 @@ more slowly, and the peak is lower (2.5703 V at ff_hot). These figures are from
 ``signoff sim signoff/kilvane.toml release --samples 20`` on the circuits of the commit
 that added the sink, OTA and trim DAC extracted.
 
+Near the trip the boost's switch conducts in part, so the detector and the boost also
+form a continuous loop through the lag node, with more gain than the main loop. In the
+release runs it acts only in the chatter's last cycles. When the main loop aims above the
+trip, as with the planted crossed comparator, this loop holds VOUT at the trip.
+
 A boost of twelve units (24 uA) was tried to shorten the chatter. At ff_hot it settled in
 7.2 us, but at tt the operating point failed and at ss_cold the transient stopped with a
 time step too small at 5.5 us after the release, both reported at VREF, which reaches the

@@ -65,44 +65,52 @@ analog row simulates the OTA and the trim DAC as extracted from their layouts
 such a mix "on the schematic". The model row compares the Verilog-A model, fitted at each
 corner, with the transistors. The logic rows come from Icarus and from the stock OpenROAD
 flow, which times its own slow and fast corners. The table is `spec/table.md` of the
-`signoff run signoff/kilvane.toml` inside the `make check` run of commit 4eed2ee, made by
-`.ci/run` on a clean clone with an empty HOME, which exited 0 in 33.0 minutes on 8 cores
-with nothing else running (the spec check 29.1 minutes, the three planted faults 3.4
-minutes). That run ended SIGNOFF OPEN, with `signoff/ota.toml` and `signoff/trim_dac.toml`
-ending SIGNOFF PASS. Every planted fault was caught: the crossed comparator inputs by
-`regulates_tt`, the lag capacitor returned to ground by `model_psrr` (17.4 to 26 dB apart),
-the strobe gate registered on the rising edge by `logic_failures` (1925 failures), and the
-DAC unit drawn as a dummy by LVS. The rows from "Output with EN low" down are the
-project's own. The two release rows are missed, and they and the stretch rows are listed
-in `signoff/pending` with their best figures.
+`signoff run signoff/kilvane.toml` inside the `make check` run of commit 18403ce, made by
+`.ci/run` on a clean clone with an empty HOME, which exited 0 in 26.0 minutes on 8 cores
+with nothing else running and used 166.4 CPU-minutes (user 164.9, sys 1.6; the spec check
+19.4 minutes, the four planted faults 6.2 minutes). That run ended SIGNOFF PASS for
+`signoff/kilvane.toml`, `signoff/ota.toml` and `signoff/trim_dac.toml`. Every planted fault
+was caught: the crossed comparator inputs by `output_error` (18.0 to 20.8 mV), the lag
+capacitor returned to ground by `model_psrr`, the strobe gate registered on the rising
+edge by `logic_failures`, the overshoot sink's gate wired to its first inverter by
+`sink_idle`, and the DAC unit drawn as a dummy by LVS. The rows from "Output with EN low"
+down are the project's own. The two stretch rows are missed and gate nothing, and
+`signoff/pending` lists them with the parts that are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4994 | V | tt | 2.4994 | 2.4994 | met on the schematic |
 | Output after start-up and calibration | at least 2.475, at most 2.525 | 2.496 | V | ss_cold | 2.496 | 2.4994 | met on the schematic |
-| Output error after calibration, 10 uA to 10 mA | at most 10 | 3.9812 | mV | ss_cold | 1.1794 | 3.9812 | met on the schematic |
-| Output error after calibration, 20 mismatch samples | at most 10 | 4.7998 | mV | ss_cold sample 17 | 0.6924 | 4.7998 | met on the schematic |
-| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 54.209 | deg | ss_cold iload=0.01 | 54.209 | 72.847 | met on the schematic |
-| Phase margin, stretch | at least 60 | 54.209 | deg | ss_cold iload=0.01 | 54.209 | 72.847 | missed on the schematic (stretch) |
-| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.276 | dB | ff_hot | 36.276 | 37.219 | met on the schematic |
+| Output error after calibration, 10 uA to 10 mA | at most 10 | 3.9975 | mV | ss_cold | 1.177 | 3.9975 | met on the schematic |
+| Output error after calibration, 20 mismatch samples | at most 10 | 4.8164 | mV | ss_cold sample 17 | 0.40867 | 4.8164 | met on the schematic |
+| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 53.849 | deg | ss_cold iload=0.01 | 53.849 | 72.797 | met on the schematic |
+| Phase margin, stretch | at least 60 | 53.849 | deg | ss_cold iload=0.01 | 53.849 | 72.797 | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.282 | dB | ff_hot | 36.282 | 37.226 | met on the schematic |
 | Output at 2.9 V supply and 10 mA | at least 2.475 | 2.5019 | V | ss_cold | 2.5019 | 2.5019 | met on the schematic |
-| Enable to output settled within 1%, calibration included | at most 40 | 26.975 | us | ss_cold | 21.745 | 26.975 | met on the schematic |
-| Peak output during start-up | at most 2.6 | 2.5219 | V | ff_hot | 2.4962 | 2.5219 | met on the schematic |
-| Input current at no load | at most 100 | 64.598 | uA | tt | 64.598 | 64.598 | met on the schematic |
+| Enable to output settled within 1%, calibration included | at most 40 | 26.975 | us | ss_cold | 21.735 | 26.975 | met on the schematic |
+| Peak output during start-up | at most 2.6 | 2.5218 | V | ff_hot | 2.4962 | 2.5218 | met on the schematic |
+| Input current at no load | at most 100 | 66.642 | uA | tt | 66.642 | 66.642 | met on the schematic |
 | Error-amplifier offset before calibration, mean and three sigma | at least -12, at most 12 | 3.9027 | mV | tt, 3sigma of 20 samples | -3.1337 | 3.9027 | met on the schematic |
 | Trim reach on each side, input-referred | at least 12 | 16.09 | mV | ss_cold | 16.09 | 22.4 | met on the schematic |
-| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.4962 | dB | ff_hot | 0.3999 | 0.4962 | met on the schematic |
+| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.5027 | dB | ff_hot | 0.4063 | 0.5027 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup and hold slack, slow and fast corners | at least 0 | 0.1242 | ns | tt | 0.1242 | 0.1242 | met |
 | Routing and DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 141.95 | mV | ff_hot | 40.536 | 141.95 | missed on the schematic (stretch) |
-| Output with EN low and no load | at most 0.1 | 0.018631 | V | ff_hot | 9.2245e-09 | 0.018631 | met on the schematic |
-| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 3.0904 | mV | ss_cold | 0.48 | 3.0904 | met on the schematic |
-| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 53.036 | deg | ss_cold iload=0.01 temp=-40 vdd=3.6 | 53.036 | 72.588 | met on the schematic |
-| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 32.05 | dB | ff_hot temp=105 vdd=2.9 | 32.05 | 32.34 | met on the schematic |
-| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.6954 | V | ff_hot edge=1e-07 | 2.5674 | 2.6954 | missed on the schematic |
-| Release to output within 1%, 10 mA to 10 uA | at most 40 | 72.489 | us | ff_hot edge=1e-07 | 13.92 | 72.489 | missed on the schematic |
+| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.17 | mV | ff_hot | 40.535 | 142.17 | missed on the schematic (stretch) |
+| Output with EN low and no load | at most 0.1 | 0.018616 | V | ff_hot | 9.2245e-09 | 0.018616 | met on the schematic |
+| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 3.0976 | mV | ss_cold | 0.48469 | 3.0976 | met on the schematic |
+| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 52.62 | deg | ff_hot iload=0.01 temp=-40 vdd=3.6 | 52.62 | 72.516 | met on the schematic |
+| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 32.053 | dB | ff_hot temp=105 vdd=2.9 | 32.053 | 32.344 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.5737 | V | ff_hot edge=1e-07 | 2.5496 | 2.5737 | met on the schematic |
+| Release to output within 1%, 10 mA to 10 uA | at most 40 | 15.49 | us | ff_hot edge=1e-06 | 5.764 | 15.49 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at most 2.6 | 2.5778 | V | ff_hot edge=1e-07 sample 1 | 2.5706 | 2.5778 | met on the schematic |
+| Release to output within 1%, 100 ns edge, 20 mismatch samples | at most 40 | 18.799 | us | ff_hot edge=1e-07 sample 2 | 10.789 | 18.799 | met on the schematic |
+| Overshoot sink current while regulating, 10 uA to 10 mA | at most 100 | 0.96499 | nA | ff_hot iload=1e-05 | 3.1619e-07 | 0.96499 | met on the schematic |
+| Overshoot detector's supply current while regulating | at most 3 | 2.0891 | uA | ff_hot iload=1e-05 | 1.9655 | 2.0891 | met on the schematic |
+| Overshoot sink's current with its gate at VIN, after a release | at least 10 | 12.585 | mA | ss_cold edge=1e-06 | 12.585 | 18.384 | met on the schematic |
+| Least distance of the loop's phase from -180 degrees where the loop gain exceeds 1, 10 uA to 10 mA | at least 10 | 10.893 | deg | ff_hot iload=1e-05 | 10.893 | 55.67 | met on the schematic |
+| Phase valley above unity loop gain at 3.6 V and -40 C, 10 uA to 10 mA | at least 10 | 13.341 | deg | ff_hot iload=1e-05 temp=-40 vdd=3.6 | 13.341 | 54.609 | met on the schematic |
 | Largest steady drain-source voltage of a conducting MOS device, regulating | at most 3.3 | 3.1662 | V | ff_hot iload=1e-05 | 2.8778 | 3.1662 | met on the schematic |
 | N+ areas outside an N-well beyond 20 um of a substrate tie (LU.b), ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Spaces beside wide lines below the kit's wide-line rules, ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -110,16 +118,13 @@ in `signoff/pending` with their best figures.
 Each block's shortest bench was also run once at seven corner crossings (slow and cold
 at 2.9 and 3.6 V, fast and hot at 2.9 V, slow and hot at 2.9 V, fast and cold at 3.6 V,
 and slow and fast transistors with the other extreme of passives), outside CI, by
-`make crossings`. `doc/crossings.rst` holds every figure. No block stopped working there;
-the least phase margin is 53.0 degrees (ss, 3.6 V, -40 C, 10 mA), the least supply
-rejection 32.05 dB (ff, 2.9 V, 105 C), and the largest drain-source voltage of a
-conducting device 3.17 V (ff with wcs passives, 10 uA).
+`make crossings`. `doc/crossings.rst` holds every figure.
 
 The drawn cells, from `signoff run` on their own configurations in the same run:
 
 | Cell | Size | DRC | LVS | Row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| ota | 84.9 x 74.0 um | clean | match | DC gain, least from OUT = 0.7 V to VIN - 0.8 V (at least 72 dB) | 82.5 dB | 85.8 dB | 76.0 dB |
+| ota | 84.9 x 74.0 um | clean | match | DC gain, least from OUT = 0.7 V to VIN - 0.8 V (at least 72 dB) | 82.4 dB | 85.8 dB | 76.0 dB |
 | trim_dac | 127 x 67.5 um | clean | match | bit 0 current into a folding node at 0.4 V (20 to 40 nA) | 28.1 nA | 27.8 nA | 28.5 nA |
 
 ![Start-up at tt: enable at 1 us, search, release, 10 uA and then 10 mA](doc/startup_tt.png)
@@ -202,7 +207,7 @@ make model-records
 | `sweeps/` | the configuration that the crossing sweep uses for passives against transistors |
 | `doc/` | the datasheet, the design review, the design notes, the crossings, the model records and the plots |
 
-`doc/startup_tt.png` is generated by `scripts/plot_startup.tcl` from the waveforms of
-`signoff sim signoff/kilvane.toml startup --corner tt --samples 0`, the run that
-`make startup` makes. `doc/ota_layout.png` and `doc/trim_dac_layout.png` are generated by
+`doc/startup_tt.png` is generated by `scripts/plot_startup.tcl` from the start-up
+waveforms at tt of the `make check` run of commit 18403ce; `make startup` draws the same
+plot into `build/startup_tt.png` from its own run. `doc/ota_layout.png` and `doc/trim_dac_layout.png` are generated by
 `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make layout` draws.
