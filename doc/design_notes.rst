@@ -265,7 +265,7 @@ detector's trip, which grows with temperature, is highest:
 
    * - Term
      - mV above 2.5 V
-   * - Worst regulated error (``output_error_mismatch``, 4.80 mV)
+   * - Worst regulated error (``output_error_mismatch``, 4.82 mV)
      - 5
    * - Detector trip at ff_hot, nominal (13.0 mV at FB, over 30 draws of the detector
        alone; ``release`` reads 2.5265 V, 24.1 mV above its regulated level)
@@ -302,10 +302,9 @@ Two failures were met on the way.
   high 60 us later, at the end of the run. The sink clipped VOUT at its trip, about 25 mV
   above regulation, so the error amplifier saw only that error and charged the 40 pF lag
   capacitor at about 15 mV/us. VOUT chattered around the trip for about 25 us and then
-  fell slowly. While the sink
-  conducts, a switch now also steers four bias units (8 uA) into the lag node, which
-  turns the pass device down within a few microseconds. The same run then settled in
-  11 us.
+  fell slowly. While the sink conducts, a switch now also steers four bias units (8 uA)
+  into the lag node, which turns the pass device down within a few microseconds. The
+  same run then settled in 11 us.
 - The boost's switch was first placed between its current source and the lag node. At
   ss_cold ngspice stopped with a time step too small as the switch opened, with the
   source's drain sitting at VIN. The switch now sits on the source side, as the
@@ -354,8 +353,9 @@ Over 20 mismatch samples at ff_hot the peak was 2.5706 to 2.5778 V and the time 
 with its amplifier's raw offset (2.500 to 2.506 V), which is worse than a calibrated
 macro. With the 1 us edge the delay reads 143 to 195 ns, because VOUT crosses the trip
 more slowly, and the peak is lower (2.5703 V at ff_hot). These figures are from
-``signoff sim signoff/kilvane.toml release --samples 20`` on the circuits of the commit
-that added the sink, OTA and trim DAC extracted.
+``signoff sim signoff/kilvane.toml release --samples 20`` on the circuits of commit
+3920434, OTA and trim DAC extracted. The ``make check`` run of 18403ce gave the same row
+figures.
 
 Near the trip the boost's switch conducts in part, so the detector and the boost also
 form a continuous loop through the lag node, with more gain than the main loop. In the
@@ -369,7 +369,8 @@ lag node through the calibration switches. The boost stays at four units, which 
 in every run here.
 
 The release and stability benches were also run at four crossings with the 100 ns edge
-and at 10 uA and 10 mA. The weakest sink is at ss, 2.9 V and 105 C, where it carries
+and at 10 uA and 10 mA, and ``make crossings`` now runs the release at every crossing
+(``doc/crossings.rst``). The weakest sink is at ss, 2.9 V and 105 C, where it carries
 10.4 mA and the release settles in 17.3 us with a peak of 2.5705 V. At ff, 3.6 V and
 -40 C it carries 22.1 mA and the dip is deepest, 2.4702 V. The peak was 2.5556 to
 2.5708 V and the time to 1% 7.2 to 17.3 us over the four, and the least phase valley

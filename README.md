@@ -118,7 +118,13 @@ down are the project's own. The two stretch rows are missed and gate nothing, an
 Each block's shortest bench was also run once at seven corner crossings (slow and cold
 at 2.9 and 3.6 V, fast and hot at 2.9 V, slow and hot at 2.9 V, fast and cold at 3.6 V,
 and slow and fast transistors with the other extreme of passives), outside CI, by
-`make crossings`. `doc/crossings.rst` holds every figure.
+`make crossings` on commit 7094416. `doc/crossings.rst` holds every figure. No block
+stopped working there; the least phase margin is 52.6 degrees (fast, cold, 3.6 V, 10 mA),
+the least phase valley 11.0 degrees (fast, hot, 2.9 V, 10 uA), the least supply rejection
+32.05 dB (fast, hot, 2.9 V), the weakest overshoot sink 10.4 mA (slow, hot, 2.9 V), the
+highest release peak 2.571 V, the longest release 18.3 us (slow, hot, 2.9 V, 1 us edge),
+and the largest drain-source voltage of a conducting device 3.17 V (fast MOS with wcs
+passives, 10 uA).
 
 The drawn cells, from `signoff run` on their own configurations in the same run:
 
@@ -173,7 +179,7 @@ make sim BENCH=stability CORNER=ff_hot
 ```
 
 The layouts, their plots, and the sweep of each block's shortest bench at the corner
-crossings, which took 41 minutes here and writes `doc/crossings.rst`:
+crossings, which took 39 minutes here and writes `doc/crossings.rst`:
 
 ```
 make layout
