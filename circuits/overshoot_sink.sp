@@ -1,5 +1,5 @@
 * Kilvane overshoot sink
-.subckt overshoot_sink VIN GND VOUT FB VREF LAG RUN_H RUNB_H VBP
+.subckt overshoot_sink VIN GND VOUT FB VREF_SINK PULL RUN_H RUNB_H VBN VBP
 
 * detector tail, one 2 uA bias unit, on while RUN is high
 xtail TAIL VBP TAILS VIN sg13_hv_pmos w=4u l=2u ng=1
@@ -15,11 +15,11 @@ xfb3 DIODE FB TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
 xfb4 DIODE FB TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
 xfb5 DIODE FB TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
 xfb6 DIODE FB TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
-xref1 DETECT VREF TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
-xref2 DETECT VREF TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
-xref3 DETECT VREF TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
-xref4 DETECT VREF TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
-xref5 DETECT VREF TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
+xref1 DETECT VREF_SINK TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
+xref2 DETECT VREF_SINK TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
+xref3 DETECT VREF_SINK TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
+xref4 DETECT VREF_SINK TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
+xref5 DETECT VREF_SINK TAIL TAIL sg13_hv_pmos w=4u l=2u ng=1
 
 * mirror load
 * 8 um long, because at 2 um its mismatch alone put 4 mV sigma on the trip
@@ -47,5 +47,5 @@ xsink VOUT SINK_GATE GND GND sg13_hv_nmos w=30u l=0.45u ng=3
 * microseconds to charge Cp and turn the pass device down. The switch sits on the source
 * side, because on the drain side its opening stopped ngspice with a time step too small.
 xboost_on BOOST DRIVE_L VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-xboost LAG VBP BOOST VIN sg13_hv_pmos w=16u l=2u ng=4
+xboost PULL VBP BOOST VIN sg13_hv_pmos w=16u l=2u ng=4
 .ends overshoot_sink

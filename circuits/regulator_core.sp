@@ -1,6 +1,6 @@
 * Kilvane regulator core
 .subckt regulator_core VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
-+ T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS OUT OUT_FOLLOW
++ T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS OUT OUT_FOLLOW FB VREF_SINK FB_SINK PULL
 
 * control level shifters
 xlsen VIN VDDL GND EN EN_H ENB_H level_up
@@ -40,7 +40,7 @@ xpass VIN GATE_PASS VOUT SENSE RUN_H pass_device
 xdiv VOUT FB GND divider
 
 * overshoot sink
-xsink VIN GND VOUT FB VREF LAG RUN_H RUNB_H VBP overshoot_sink
+xsink VIN GND VOUT FB_SINK VREF_SINK PULL RUN_H RUNB_H VBN VBP overshoot_sink
 
 * wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe
 * GATE: 500 um across the pass array; OUT: 80 um from the drawn OTA to the buffer and
