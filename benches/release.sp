@@ -1,6 +1,6 @@
-Kilvane load release, 10 mA to 10 uA
+Kilvane load release, 10 mA to a light load
 .include $ROOT/circuits/regulator.sp
-.param edge=1u
+.param edge=1u light=0.01
 
 * supplies and bench references
 vin VIN 0 {vdd}
@@ -23,14 +23,10 @@ xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZE
 * output capacitor and load release at 10 us, LOAD in mA
 cout VOUT COUT 10n
 resr COUT 0 10m
-vload LOAD 0 pwl(0 10 10u 10 {10u+edge} 0.01)
+vload LOAD 0 pwl(0 10 10u 10 {10u+edge} {light})
 * The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
 * from a negative VOUT at the cold corner.
 bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
-
-* VOUT forced through rforce for the sink's static trip, left open for the release
-rforce VOUT FORCE 1e12
-vforce FORCE 0 2.5
 
 * Start the operating point near regulation, because the wind-up detector's
 * high-gain node stops Newton's method at some crossings without it.
@@ -40,20 +36,8 @@ vforce FORCE 0 2.5
 set num_threads=1
 save v(VOUT) v(LOAD) v(xdut.OUT) v(xdut.xcore.LAG) v(xdut.GATE) i(vbias) @n.xdut.xcore.xsink.xsink.nsg13_hv_nmos[ids]
 
-* find the sink's trip, VOUT forced up in 1 mV steps from just above its regulated
-* level, since Newton's method can fail where the forced output crosses that level
-echo "release: sink trip"
-op
-let trip_from = v(VOUT) + 2m
-let trip_to = v(VOUT) + 0.062
-alter rforce 1m
-dc vforce $&trip_from $&trip_to 1m
-let sink = @n.xdut.xcore.xsink.xsink.nsg13_hv_nmos[ids]
-wrdata release_trip.txt sink
-alter rforce 1e12
-
-echo "release: 10 mA to 10 uA"
-tran 5n 70u 0 200n
+echo "release: 10 mA to the light load"
+tran 5n 62u 0 200n
 meas tran ibias avg i(vbias) from=5u to=9u
 let ibias_ua = -ibias*1e6
 echo "ibias_ua = $&ibias_ua"

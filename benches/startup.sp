@@ -48,6 +48,12 @@ bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 * operating point converges; 1 TOhm draws picoamperes, far below leakage.
 option rshunt=1e12
 set num_threads=1
+
+* written vectors and the sink's current
+save v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) i(vin) i(vbias)
+save v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK)
+save @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids]
+
 * TMAX of 500 ns lets the quiet stretches take long steps. Against the 10 ns cap it moved
 * the output error by at most 16 uV, inside what reltol allows on a 2.5 V node.
 tran 10n 115u 0 500n
@@ -55,7 +61,10 @@ let ivin = -i(vin)
 meas tran ibias avg i(vbias) from=55u to=59u
 let ibias_ua = -ibias*1e6
 echo "ibias_ua = $&ibias_ua"
-linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK)
-wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK)
+
+* sink current, drain to source
+let sink = @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids]
+linearize v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK) sink
+wrdata startup.txt v(VOUT) v(xdut.xreg.GATE) v(xdut.xreg.OUT) v(EN) v(xdut.RUN) v(LOAD) ivin v(CODE4) v(CODE3) v(CODE2) v(CODE1) v(CODE0) v(READY) v(CLK) sink
 .endc
 .end

@@ -6,26 +6,38 @@ namespace eval release {
     variable names {vout load out lag gate sink}
 }
 
-# forced VOUT at which the sink first carries 1 mA, from the deck's (VOUT, sink) table
-proc release::trip {rows} {
+# number of times values rise through level after start
+proc release::pulses {times values level start} {
+    set count 0
     set previous {}
-    foreach row $rows {
-        lassign $row vout current
-        if {$previous ne "" && [lindex $previous 1] < 1e-3 && $current >= 1e-3} {
-            lassign $previous vout0 current0
-            return [expr {$vout0 + (1e-3 - $current0) * ($vout - $vout0) / ($current - $current0)}]
+    foreach time $times value $values {
+        if {$previous ne "" && $time > $start && $previous < $level && $value >= $level} {
+            incr count
         }
-        set previous $row
+        set previous $value
     }
-    error "the sink never reaches 1 mA over the forced range"
+    return $count
 }
 
-# figures from the release waveforms and the sink's trip
+# time and value of the first sample at the largest value in a window
+proc release::peak {times values from to} {
+    set best {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $time $value]
+        }
+    }
+    if {$best eq ""} { error "window $from to $to holds no points" }
+    return $best
+}
+
+# figures from the release waveforms
 # The release starts where the load has fallen 1% of the way to the light load. The
 # settled level is the mean over the last 2 us, and the time to 1% counts from the
-# release to the last moment outside 1% of that level. The sink's delay runs from VOUT
-# crossing the trip to the sink's current reaching 10 mA.
-proc release::figures {columns trip} {
+# release to the last moment outside 1% of that level. A sink pulse is a rise of its
+# current through 5 mA after the release.
+proc release::figures {columns} {
     set times [dict get $columns time]
     set end [lindex $times end]
     set vout [dict get $columns vout]
@@ -42,19 +54,17 @@ proc release::figures {columns trip} {
     set final [transient::mean $times $vout [expr {$end - 2e-6}] $end]
 
     # peak, the dip after it, and the time to 1%
-    set peak [transient::extreme $times $vout $t_release $end max]
-    set t_peak [transient::cross $times $vout [expr {$peak - 1e-9}] rise $t_release]
+    lassign [release::peak $times $vout $t_release $end] t_peak peak
     set dip [transient::extreme $times $vout $t_peak $end min]
     set band [expr {0.01 * $final}]
     set t_settled [transient::settled $times $vout $final $band $t_release [expr {$end - 2e-6}]]
     set out_peak [transient::extreme $times [dict get $columns out] $t_release $end max]
     set lag_peak [transient::extreme $times [dict get $columns lag] $t_release $end max]
 
-    # sink: delay from the trip to 10 mA, peak current, and current before the release
-    set t_trip [transient::cross $times $vout $trip rise $t_release]
-    set t_full [transient::cross $times $sink 10e-3 rise $t_release]
+    # sink current before and after, and its pulses
     set sink_peak [transient::extreme $times $sink $t_release $end max]
     set sink_before [transient::mean $times $sink [expr {$t_release - 2e-6}] $t_release]
+    set pulses [release::pulses $times $sink 5e-3 $t_release]
 
     return [dict create \
         vout_peak_v $peak \
@@ -64,8 +74,7 @@ proc release::figures {columns trip} {
         vout_final_v $final \
         out_peak_v $out_peak \
         lag_peak_v $lag_peak \
-        sink_trip_v $trip \
-        sink_delay_ns [expr {1e9 * ($t_full - $t_trip)}] \
         sink_peak_ma [expr {1e3 * $sink_peak}] \
-        sink_before_na [expr {1e9 * $sink_before}]]
+        sink_before_na [expr {1e9 * $sink_before}] \
+        sink_pulses $pulses]
 }

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] transient.tcl]
 
 namespace eval startup {
     # vectors in the order the startup deck writes them
-    variable names {vout gate out en run load ivin code4 code3 code2 code1 code0 ready clk}
+    variable names {vout gate out en run load ivin code4 code3 code2 code1 code0 ready clk sink}
     variable nominal 2.5
 }
 
@@ -24,6 +24,17 @@ proc startup::clock_stop {times clock level} {
     return $stop
 }
 
+# number of times values rise through level
+proc startup::rises {values level} {
+    set count 0
+    set previous {}
+    foreach value $values {
+        if {$previous ne "" && $previous < $level && $value >= $level} { incr count }
+        set previous $value
+    }
+    return $count
+}
+
 # figures from the start-up waveforms
 # vlogic is the logic supply, for the thresholds of EN, RUN, READY, CLK and the code pins.
 # The bench may stop the clock once READY is asserted, so READY must rise before the
@@ -31,6 +42,8 @@ proc startup::clock_stop {times clock level} {
 # The load step starts where the load has moved 1% of the way to the heavy load.
 # The light load is read over the 2 us before that, the heavy load over the
 # 2 us before the end, so each is read at least 50 us after it is set.
+# The step's settling counts from the step to the last moment outside 10 mV of the
+# heavy-load level. The sink's pulses and peak cover the whole run.
 proc startup::figures {columns vlogic} {
     variable nominal
     set times [dict get $columns time]
@@ -70,6 +83,14 @@ proc startup::figures {columns vlogic} {
     set t_settled [transient::settled $times $vout $light_vout $band $t_enable $t_step]
     set peak [transient::extreme $times $vout 0 $t_step max]
 
+    # settling of the load step within 10 mV
+    set t_step_settled [transient::settled $times $vout $heavy_vout 10e-3 $t_step $end]
+
+    # overshoot sink
+    set sink [dict get $columns sink]
+    set sink_pulses [startup::rises $sink 5e-3]
+    set sink_peak [transient::extreme $times $sink 0 $end max]
+
     # pass current in the 2 us after release
     set pass_peak [transient::extreme $times [dict get $columns ivin] $t_release [expr {$t_release + 2e-6}] max]
 
@@ -91,6 +112,9 @@ proc startup::figures {columns vlogic} {
         vout_peak_v $peak \
         t_release_us [expr {1e6 * ($t_release - $t_enable)}] \
         pass_peak_ma [expr {1e3 * $pass_peak}] \
+        t_step_10mv_us [expr {1e6 * ($t_step_settled - $t_step)}] \
+        sink_pulses $sink_pulses \
+        sink_peak_ma [expr {1e3 * $sink_peak}] \
         code $code \
         ready $ready]
 

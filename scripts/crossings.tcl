@@ -32,7 +32,7 @@ set benches {
     {dropout      {vout_v} {}}
     {disabled     {vout_v ibias_pin_v} {}}
     {stress       {vds_max_v vgs_max_v sink_idle_na} {iload=1e-5,1e-2}}
-    {release      {vout_peak_v t_settle_us sink_trip_v sink_delay_ns sink_peak_ma} {edge=1e-7}}
+    {release      {vout_peak_v vout_dip_v t_settle_us sink_pulses sink_peak_ma} {edge=1e-7}}
 }
 
 # run one bench at one crossing and return its printed result lines

@@ -215,16 +215,15 @@ proc plot_release {} {
     global preamble caption
     set folder [curves::run_folder build/plots/release_ff_hot release ff_hot_edge_1e-07]
     curves::extracted $folder
-    set trip [release::trip [post::read_rows [file join $folder release_trip.txt] 2]]
     set columns [transient::read_table [file join $folder release.txt] $release::names]
-    set results [release::figures $columns $trip]
+    set results [release::figures $columns]
     set rows {}
     foreach time [dict get $columns time] vout [dict get $columns vout] load [dict get $columns load] \
             sink [dict get $columns sink] {
         lappend rows [list [format %.5f [expr {$time * 1e6}]] $vout $load [expr {1e3 * $sink}]]
     }
     write_data build/plot/release_ff_hot.dat $rows
-    foreach figure {vout_peak_v vout_dip_v t_settle_us vout_before_v vout_final_v sink_trip_v sink_delay_ns} {
+    foreach figure {vout_peak_v vout_dip_v t_settle_us vout_before_v vout_final_v sink_peak_ma sink_pulses} {
         note doc/release_ff_hot.png ff_hot release edge=1e-07 $figure [dict get $results $figure]
     }
     set script [string map [list @WIDTH@ 900 @HEIGHT@ 600 @PNG@ doc/release_ff_hot.png] $preamble]

@@ -35,7 +35,51 @@ proc synthetic {tau light_vout heavy_vout {bump 0.0} {edge 0.0} {clock_stop 40e-
         dict lappend columns ready $run
         set phase [expr {fmod($time - 0.5e-6, 1e-6)}]
         dict lappend columns clk [expr {($time >= 0.5e-6 && $time < $clock_stop && $phase < 0.5e-6) ? 1.2 : 0.0}]
+        dict lappend columns sink 1e-9
     }
+    return $columns
+}
+
+# replace VOUT after the 60 us step by the heavy-load level less a dip of depth that
+# decays with tau
+proc step_response {columns heavy_vout depth tau} {
+    set vout {}
+    foreach time [dict get $columns time] value [dict get $columns vout] {
+        if {$time >= 60e-6} {
+            set value [expr {$heavy_vout - $depth * exp(-($time - 60e-6) / $tau)}]
+        }
+        lappend vout $value
+    }
+    dict set columns vout $vout
+    return $columns
+}
+
+# raise VOUT by height from start, for width
+proc raise_vout {columns start width height} {
+    set vout {}
+    foreach time [dict get $columns time] value [dict get $columns vout] {
+        if {$time >= $start && $time < $start + $width} {
+            set value [expr {$value + $height}]
+        }
+        lappend vout $value
+    }
+    dict set columns vout $vout
+    return $columns
+}
+
+# replace the sink's current by triangular pulses, each a list of start, width and peak in A
+proc sink_pulses {columns pulses} {
+    set sink {}
+    foreach time [dict get $columns time] {
+        set current 1e-9
+        foreach pulse $pulses {
+            lassign $pulse start width peak
+            set share [expr {1.0 - abs($time - $start - 0.5 * $width) / (0.5 * $width)}]
+            if {$share > 0.0} { set current [expr {$current + $peak * $share}] }
+        }
+        lappend sink $current
+    }
+    dict set columns sink $sink
     return $columns
 }
 
@@ -112,6 +156,110 @@ harness::check "a clock that never toggles fails" {
     set columns [synthetic 3e-6 2.5 2.5]
     dict set columns clk [lrepeat [llength [dict get $columns time]] 1.2]
     harness::fails [list startup::figures $columns 1.2] "*never toggles*"
+}
+
+harness::check "the step settles within 10 mV at tau ln(depth / 10 mV)" {
+    set columns [step_response [synthetic 2.5e-6 2.503 2.493] 2.493 0.08 3e-6]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result t_step_10mv_us] [expr {3.0 * log(8.0) + 0.01}] 0.02 "step settling"
+    harness::near [dict get $result vout_heavy_v] 2.493 1e-5 "heavy-load level"
+}
+
+harness::check "twice the recovery time constant doubles the step settling" {
+    set columns [step_response [synthetic 2.5e-6 2.503 2.493] 2.493 0.08 6e-6]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result t_step_10mv_us] [expr {6.0 * log(8.0) + 0.01}] 0.02 "step settling"
+}
+
+harness::check "the band is taken about the heavy-load level, not the light-load one" {
+    # 30 mV below 2.493 V is 10 mV away after tau ln 3; about 2.503 V it would be tau ln 4
+    set columns [step_response [synthetic 2.5e-6 2.503 2.493] 2.493 0.03 5e-6]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result t_step_10mv_us] [expr {5.0 * log(3.0) + 0.01}] 0.02 "step settling"
+}
+
+harness::check "a late excursion sets the step settling, not the first entry into the band" {
+    # The dip is inside 10 mV after 3 ln 8 = 6.2 us, and a 20 mV rise from 68 to 69 us
+    # leaves it again until 9 us after the step.
+    set columns [step_response [synthetic 2.5e-6 2.503 2.493] 2.493 0.08 3e-6]
+    set result [startup::figures [raise_vout $columns 68e-6 1e-6 0.02] 1.2]
+    harness::near [dict get $result t_step_10mv_us] 9.0 0.02 "step settling"
+}
+
+harness::check "a step that stays inside 10 mV settles at once" {
+    set result [startup::figures [synthetic 2.5e-6 2.503 2.497] 1.2]
+    harness::near [dict get $result t_step_10mv_us] 0.0 1e-6 "step settling"
+}
+
+harness::check "an output still more than 10 mV off at the end fails" {
+    set columns [step_response [synthetic 2.5e-6 2.503 2.493] 2.493 0.08 3e-6]
+    harness::fails [list startup::figures [raise_vout $columns 114.5e-6 1e-6 0.03] 1.2] "*still outside*"
+}
+
+harness::check "sink pulses through 5 mA are counted over the whole run, and the peak read" {
+    # 12 mA during calibration, 6 mA after the soft start, 4 mA (not counted), then
+    # 8 mA and 9 mA after the load step
+    set columns [sink_pulses [synthetic 2.5e-6 2.503 2.493] {
+        {5e-6 200e-9 12e-3} {30e-6 200e-9 6e-3} {40e-6 200e-9 4e-3}
+        {80e-6 200e-9 8e-3} {100e-6 400e-9 9e-3}}]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result sink_pulses] 4 0 "pulses"
+    harness::near [dict get $result sink_peak_ma] 12.0 0.05 "sink peak"
+}
+
+harness::check "a sink that stays below 5 mA gives no pulse and its own peak" {
+    set columns [sink_pulses [synthetic 2.5e-6 2.503 2.493] {{30e-6 200e-9 4.8e-3}}]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result sink_pulses] 0 0 "pulses"
+    harness::near [dict get $result sink_peak_ma] 4.8 0.05 "sink peak"
+    set result [startup::figures [synthetic 2.5e-6 2.503 2.493] 1.2]
+    harness::near [dict get $result sink_pulses] 0 0 "pulses of an idle sink"
+    harness::near [dict get $result sink_peak_ma] 1e-6 1e-9 "peak of an idle sink"
+}
+
+harness::check "a pulse still high at the end counts, since rises are counted, not falls" {
+    set columns [sink_pulses [synthetic 2.5e-6 2.503 2.493] {{30e-6 200e-9 8e-3} {114.5e-6 2e-6 20e-3}}]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result sink_pulses] 2 0 "pulses"
+    harness::near [dict get $result sink_peak_ma] [expr {20.0 * (1.0 - 0.5 / 1.0)}] 0.05 "sink peak"
+}
+
+harness::check "a current of the wrong sign counts no pulse" {
+    set columns [sink_pulses [synthetic 2.5e-6 2.503 2.493] {{30e-6 200e-9 -12e-3} {50e-6 200e-9 -8e-3}}]
+    set result [startup::figures $columns 1.2]
+    harness::near [dict get $result sink_pulses] 0 0 "pulses"
+    harness::near [dict get $result sink_peak_ma] 1e-6 1e-9 "sink peak"
+}
+
+harness::check "waveforms without the sink's current fail" {
+    set columns [synthetic 2.5e-6 2.503 2.493]
+    dict unset columns sink
+    harness::fails [list startup::figures $columns 1.2] "*sink*"
+}
+
+harness::check "a table without the sink's column fails" {
+    set rows {}
+    foreach time {0 1e-8 2e-8} {
+        set row {}
+        foreach name [lrange $startup::names 0 end-1] { lappend row $time 1.0 }
+        lappend rows $row
+    }
+    set path [harness::table $rows]
+    harness::fails [list transient::read_table $path $startup::names] "*28 fields, not 30*"
+    file delete $path
+}
+
+harness::check "a garbled sink current in the table fails" {
+    set rows {}
+    foreach time {0 1e-8 2e-8} {
+        set row {}
+        foreach name $startup::names { lappend row $time 1.0 }
+        lappend rows $row
+    }
+    lset rows 1 end nan
+    set path [harness::table $rows]
+    harness::fails [list transient::read_table $path $startup::names] "*line 2*'nan', not a finite number*"
+    file delete $path
 }
 
 harness::check "a table with a missing column fails" {
