@@ -204,27 +204,26 @@ Load release
 
 The pass device can only source current, so when the load falls faster than the loop can
 turn it down, the excess charges the output capacitor. An overshoot sink discharges it.
-A comparator watches FB against VREF and trips when VOUT is about 22 mV above its
-regulated level (18 mV at ss_cold, 26 mV at ff_hot). It then turns on a 30 um NMOS from
-VOUT to GND, which carries 12.6 mA at ss_cold and 18.4 mA at ff_hot, and steers 8 uA
-into the lag node so that the loop turns the pass device down within a few
-microseconds. The detector draws 2 uA from VIN, and while the output regulates the sink
-conducts about 1 nA at ff_hot. The sink is off while EN is low and during calibration.
+A detector compares FB with VREF and drives an NMOS from VOUT to GND whose current grows
+with VOUT above a set point: about 100 nA at 2.514 V (ff_hot) to 2.528 V (ss_cold),
+1 mA at 2.55 to 2.56 V, and 10 mA at 2.58 to 2.61 V. While the sink conducts, a copy of
+its current lifts the error amplifier's output, which turns the pass device down. That
+pull stops near OUT's light-load level, so the loop takes over again without winding
+up. The detector draws 2 uA from VIN, and while the output regulates the sink conducts at
+most 14 nA at ff_hot. The sink is off while EN is low and during calibration.
 
-After a 10 mA to 10 uA release with a 100 ns edge, the sink carries 10 mA 61 to 64 ns
-after VOUT crosses its trip, and VOUT peaks at 2.574 V at ff_hot. The sink then switches
-on and off while the loop turns the pass device down, and VOUT swings between about
-2.474 and 2.574 V at first, less as the pass current falls. At ff_hot the last switching
-is 14 us after the release, and VOUT is then within 1% of its final level. With a 1 us
-edge the peak is 2.570 V at ff_hot. Note that during this interval the output can dip
-below 2.475 V for tens of nanoseconds at a time.
+After a 10 mA to 10 uA release with a 100 ns edge at ff_hot, VOUT peaks at 2.582 V, dips
+no lower than 2.498 V, and is within 1% of its final level 17.5 us after the release. The
+sink's current rises once, to about 5 mA, and falls back without switching. At tt and
+ss_cold the peak is 2.561 and 2.548 V. The release from 10 mA to 1 mA or 5 mA behaves the
+same way, with a lower peak. These figures are from ``signoff sim`` runs of the release
+bench, OTA and trim DAC extracted. The README's table gives every corner and the 20
+mismatch samples at ff_hot.
 
-.. figure:: release_ff_hot.png
-   :width: 90%
-
-   Output and sink current during a 10 mA to 10 uA release with a 100 ns edge at ff_hot:
-   peak 2.574 V, within 1% after 14.0 us (transistors, OTA and trim DAC extracted,
-   ``make plots`` on the circuits of commit 3920434).
+If the error amplifier's offset were beyond the trim's reach and the loop aimed above the
+sink's set point, the sink would carry the difference. With 10 mA of load in that state
+the sink and its pull have no phase margin (the sink bench, state 4), so the output can
+ring. The calibration's reach (``trim_range``) keeps the macro out of that state.
 
 Electrical characteristics
 --------------------------
@@ -349,8 +348,8 @@ Area
    * - Buffer, bias, comparator, switches and 13 level shifters
      - 6,100 um2
      - estimate
-   * - Overshoot sink, its detector and the lag boost
-     - 600 um2
+   * - Overshoot sink, its detector and the pull
+     - 900 um2
      - estimate
    * - Total with 20% for wiring
      - about 0.11 mm2

@@ -381,6 +381,137 @@ The bench finds the trip in the same instance as the release. It forces VOUT up 
 above the regulated level, because Newton's method failed where the forced output
 crossed that level (tt, 2.50225 V, a time step too small in the DC sweep).
 
+Proportional overshoot sink
+---------------------------
+
+The comparator sink met the release rows, but after every fast release it chattered. At
+ff_hot with the 100 ns edge VOUT swung between 2.474 and 2.574 V for 11 to 14 us. A
+60 ns comparator with no hysteresis drove 18 mA into 10 nF, so each cycle overshot the
+trip both ways by the delay times VOUT's slope, while the pass device kept sourcing for
+up to 14 us. ``circuits/overshoot_sink.sp`` now holds a proportional shunt whose current
+follows VOUT above a set point, and a pull on OUT that acts only while the sink conducts.
+
+The sink is a loop of its own on the output capacitor, so its transfer was budgeted before
+it was sized:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Target
+     - Drawn (forced current, probe decks of the sink alone)
+   * - Idle, VOUT at its highest regulated level (2.505 V)
+     - at most 100 nA at ff_hot
+     - 14 nA at ff_hot, below 0.1 nA at tt and ss_cold
+   * - Onset, 100 nA
+     - above the worst regulated level and the soft start's end
+     - 2.514 V (ff_hot), 2.525 V (tt), 2.528 V (ss_cold)
+   * - 1 mA
+     - -
+     - 2.560, 2.553 and 2.548 V
+   * - 10 mA
+     - within the 2.59 V peak budget
+     - 2.610, 2.586 and 2.579 V
+   * - Gain from VOUT to the sink's gate
+     - 8 or more
+     - 15 to 30 between 1 and 10 mA
+   * - Crossover with 1 and 10 mA forced
+     - near 8.5 MHz at 10 mA
+     - 1.4 to 4.0 MHz, phase margin 60 to 88 degrees
+   * - Detector poles
+     - above the crossover at every point
+     - node A, the copy's diode and the gate, 6 to 25 MHz at 10 mA
+
+These figures are from probe decks of the sink alone with the bias cell and the divider,
+VOUT swept or forced, at tt, ss_cold and ff_hot. The onset at ff_hot lies only 9 to
+12 mV above regulation and at the soft start's end (2.520 to 2.526 V over 20 samples),
+where the sink conducts well under a milliampere. At ff_hot the static 10 mA point misses
+the 2.59 V budget by 20 mV. On a release the pull cuts the pass device before the sink
+needs all of it, so the release peak holds (below).
+
+The detector is a PMOS pair of FB against VREF_SINK on diode loads, each with a
+cross-coupled device at 0.7 of its size. The cross pair raises the gain about threefold
+and leaves a dead zone below the set point in which node A carries almost no current, so
+the second stage, the gate drive and the pull all rest at nanoamperes. Eight input units
+on FB against five and a half on VREF_SINK place the dead zone's edge about 20 mV above
+regulation at VOUT. The second stage copies 1.4 times node A's current into a PMOS diode,
+and forty times that current flows into the sink's gate through 21 kOhm. The resistor
+makes the gate voltage follow the copied current linearly, so the sink's own subthreshold
+region costs no gain, and it puts the gate's pole near 25 MHz. Both mirrors of the second
+stage are cascoded from VREF_SINK, because at rest they would otherwise carry leakage with
+up to 3.58 V across them at ff_hot (``stress``). The detector draws its 2 uA tail at rest
+and the second stage grows from nanoamperes to about 100 uA with the sink's current.
+
+The sink's transfer is not as steep as the budget asked. At the 2 uA tail the detector's
+first node cannot have both the gain and the bandwidth that a 66 mV window and an
+8.5 MHz crossover need. Every attempt that steepened it lost the margin at 10 mA (table
+below). The margin is held instead, and the pull does the rest of the work on a release:
+it lifts OUT, and through the follower the pass gate, while VOUT is above the set point.
+The pull is a copy of eight times the second stage's current, fed through an NMOS whose
+gate is on VIN. That device stops the pull where OUT reaches VIN less an NMOS threshold
+with body effect, which lies near OUT's light-load level at every corner, so that neither
+OUT nor the lag node winds up. Without it the same pull lifted OUT to 3.05 V at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (probe decks, forced 1 and 10 mA; ``release`` at ff_hot, 100 ns edge)
+     - Outcome
+   * - Two stages, a resistor from the mirror output to a replica of the second stage's
+       threshold (1.4 MOhm)
+     - Phase at the crossover -126 to -175 degrees: the resistor's own capacitance puts
+       the first node's pole near 1 MHz. Dropped
+   * - Cross-coupled loads at 0.9, second stage ratio 40 to 80
+     - 1 to 10 mA within 5 to 15 mV, but crossover 5 to 11 MHz and phase -180 to -240
+       degrees. Dropped
+   * - Cross-coupled loads at 0.7, tail boosted by a copy of the second stage
+       (0.5 and 1 copy)
+     - 10 mA at 2.58 to 2.59 V, but the margin at 10 mA fell to -3 to 9 degrees.
+       Dropped
+   * - Cross-coupled loads at 0.7, copy of 1.4, no boost, pull of one copy into OUT
+     - Margin 59 to 87 degrees. Release peak 2.603 V at ff_hot (sink 6.6 mA). Pull made
+       stronger
+   * - Pull of eight and sixteen copies straight into OUT
+     - Peak 2.598 and 2.598 V, but OUT wound up to 3.06 V and VOUT dipped to 2.485 V.
+       The stop device was added
+   * - Pull of eight copies with the stop, set point lowered from 8:5 to 8:5.5 units
+     - Peak 2.578 V, dip 2.496 V, no pulse, within 1% in 11.1 us. But VOUT regulated
+       2.6 mV low at tt and 3.8 mV low at ff_hot: near the dead zone's edge the second
+       stage carries a few nanoamperes, and eight copies of it flowed into OUT
+   * - Pull fed from a replica of the sink at 1/150, half the replica's current
+     - Peak 2.582 V, dip 2.498 V, no pulse, within 1% in 17.5 us, and VOUT regulates at
+       2.5024 V as before. Kept
+
+The margin is judged by the sink bench in four states. With 1 and 10 mA forced into
+VOUT the main loop turns the pass device off, the pull has no gain, and the detector's
+break gives 71 and 74 degrees at tt. With the main loop aimed 30 mV above the sink's set
+point at 10 uA it gives 52 degrees. At 10 mA, where the pull reaches the pass device at
+its full gm, the sink and the pull cross near 9 MHz with -48.6 degrees at the detector's
+break and -52.7 at the pull's (``signoff sim`` of ``sink`` at tt). That state is what an
+offset beyond the trim's reach would leave, and it stays listed in ``signoff/pending``.
+Three attempts were made on it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (``sink`` at tt, state 4)
+     - Detector break (deg)
+     - Pull break (deg)
+   * - Pull of eight copies of the second stage's diode
+     - -35.7
+     - -
+   * - Pull from the sink's replica, half the replica's current (kept)
+     - -48.6
+     - -52.7
+   * - Pull from the sink's replica, an eighth of its current
+     - -14.7
+     - -20.4
+
+The weakest pull tried still has more loop gain through the pass device than the sink itself,
+so a pull that keeps its effect on a release cannot hold this state's margin. The next
+revision should take the pull's gain down as the pass device's current rises (a pull
+on the lag node, whose capacitor slows it, rather than on OUT) and judge both.
+
 Stress on the wind-up detector
 ------------------------------
 

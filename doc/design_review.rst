@@ -332,3 +332,73 @@ a row names the ``make check`` run.
      - The sink's detector: ``stress`` at ff_hot covers it, and its conducting devices
        have at most 1.79 V from drain to source (the tail source) at 10 uA, since DETECT
        rests near ground. The limit: open.
+
+Review of the sink's landing and of the proportional sink
+---------------------------------------------------------
+
+The comparator sink's landing was reviewed with its release plot and a whole-macro run
+after calibration (G1 to G4), and the plan for a proportional sink was reviewed by hand
+(H1 to H3). The figures below are from ``signoff sim`` runs of one bench at one corner on
+the circuits of this revision, OTA and trim DAC extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - ff_hot, 10 mA to 10 uA in 100 ns: the comparator sink chatters between 2.474 and
+       2.574 V for 11 to 14 us.
+     - serious
+     - A proportional sink with its own loop on 10 nF and a pull on OUT that acts only
+       while the sink conducts.
+     - ``release`` at every corner, both edges and the partial releases; ``sink_pulses``
+       0 or 1 and ``vout_dip_v`` 2.496 V or more at ff_hot with 100 ns (design notes,
+       Proportional overshoot sink). Met where the pending list does not say otherwise.
+   * - G2
+     - An offset beyond the trim's reach holds VOUT at the trip while the sink switches,
+       at a supply current that no bench prints.
+     - moderate
+     - The sink bench aims the main loop 30 mV above the sink's set point and prints
+       ``sink_vin_ma`` and the margins.
+     - ``sink`` states 3 and 4. State 3 holds (52 degrees at tt). State 4 misses
+       (-48.6 degrees at tt) and is listed in ``signoff/pending``.
+   * - G3
+     - Every corner: VOUT stays outside 10 mV for 25 to 35 us after the 10 mA step.
+     - moderate
+     - Printed as ``t_step_10mv_us``. The lag branch's doublet sets it.
+     - ``startup`` prints it at every corner; no row.
+   * - G4
+     - ff_hot, 20 samples: the soft start ends 20 to 26 mV above 2.5 V, at the sink's trip.
+     - minor
+     - Not mended. The proportional sink conducts well under 1 mA there instead of
+       firing, and the start-up bench prints its pulses and peak.
+     - ``startup`` prints ``sink_pulses`` and ``sink_peak_ma``.
+   * - H1
+     - A proportional sink needs a gain of 8 and an 8.5 MHz crossover at 10 mA, which a
+       3 uA detector with constant bias cannot give.
+     - serious
+     - A transfer budget in the design notes. The detector rests at its 2 uA tail, and
+       its second stage, gate drive and pull grow from nanoamperes with the sink's
+       current. The crossover lies at 1.4 to 4 MHz, and at ff_hot the static 10 mA
+       point is 2.61 V, above the 2.59 V budget.
+     - ``sink`` states 1 and 2 (71 and 74 degrees at tt); ``sink_detector``;
+       ``release_peak``.
+   * - H2
+     - The pull closes a second loop through OUT and the pass device that forced current
+       alone never tests.
+     - serious
+     - ``sink_pm_deg`` is the worse of breaks at the detector's input and the pull's
+       output, in four states. The sink's reference is the port VREF_SINK.
+     - ``sink``; state 4 misses and is listed.
+   * - H3
+     - A pull that lasts a fixed time cannot hand the loop back; one that starves the
+       follower winds OUT up.
+     - serious
+     - The pull flows only while the sink conducts and is stopped by an NMOS with its
+       gate on VIN where OUT reaches its light-load level. OUT peaks at 2.77 V at ff_hot
+       (3.05 V without the stop).
+     - ``release`` prints ``out_peak_v`` and ``lag_peak_v``.

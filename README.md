@@ -18,7 +18,7 @@ load and high temperature.
   │                             ├─[compensation] Rz+Cc, half to VOUT, half to VIN; Rp+Cp to VIN
   │                             └─[comparator] against VREF ─[level_down]─► CMP
   └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
-        FB, VREF ─[overshoot_sink]─ NMOS from VOUT to GND, and 8 uA into the lag node
+        FB, VREF ─[overshoot_sink]─ proportional NMOS from VOUT to GND, and a pull on OUT
 
  EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                              └─► READY, CODE[4:0]
@@ -39,11 +39,13 @@ driven by a copy of the follower's current and on only while RUN is high, stops 
 winding up towards VIN when a load release turns the pass device off.
 
 The pass device cannot sink current, so an overshoot sink discharges VOUT after a fast
-load release. A comparator of FB against VREF trips about 22 mV above the regulated
-output, turns on a 30 um NMOS from VOUT to ground (12.6 mA at ss_cold, 18.4 mA at
-ff_hot) and steers 8 uA into the lag node so that the loop turns the pass device down
-within a few microseconds. Its output stage is a pair of inverters, which draw no current
-at rest, and the detector draws 2 uA. It is off while RUN is low.
+load release. A detector of FB against VREF, with cross-coupled loads that leave it idle
+below its set point, drives an NMOS from VOUT to ground whose current grows with VOUT
+from about 2.52 V (1 mA near 2.55 V, 10 mA near 2.59 V). While the sink conducts, a copy
+of its current lifts OUT, which turns the pass device down, and a stop device ends that
+pull near OUT's light-load level so that the loop takes over without winding up. The
+detector draws 2 uA at rest, and the sink, its drive and the pull draw nanoamperes until
+VOUT rises. It is off while RUN is low.
 
 The OTA and the trim DAC are drawn by a Magic script from the kit's device generators
 (`layout/`), and every row simulates them as extracted from their layouts. The
