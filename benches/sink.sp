@@ -41,7 +41,9 @@ vload LOAD 0 dc {state == 4 ? 10 : 0.01}
 * The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
 * from a negative VOUT at the cold corner.
 bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
-iforce 0 VOUT dc {state == 1 ? 1m : (state == 2 ? 10m : 0)}
+* State 2 forces 50 uA more than 10 mA, because the divider and the light load take about
+* 36 uA of it and the sink must still carry 10 mA.
+iforce 0 VOUT dc {state == 1 ? 1m : (state == 2 ? 10.05m : 0)}
 
 * Start the operating point near regulation, because the wind-up detector's
 * high-gain node stops Newton's method at some crossings without it.

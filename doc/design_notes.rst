@@ -485,7 +485,7 @@ OUT nor the lag node winds up. Without it the same pull lifted OUT to 3.05 V at 
 The margin is judged by the sink bench in four states. With 1 and 10 mA forced into
 VOUT the main loop turns the pass device off, the pull has no gain, and the detector's
 break gives 71 and 74 degrees at tt. With the main loop aimed 30 mV above the sink's set
-point at 10 uA it gives 52 degrees. At 10 mA, where the pull reaches the pass device at
+point at 10 uA it gives 52 degrees at tt but only 15.4 at ss_cold. At 10 mA, where the pull reaches the pass device at
 its full gm, the sink and the pull cross near 9 MHz with -48.6 degrees at the detector's
 break and -52.7 at the pull's (``signoff sim`` of ``sink`` at tt). That state is what an
 offset beyond the trim's reach would leave, and it stays listed in ``signoff/pending``.
