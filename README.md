@@ -74,7 +74,7 @@ with nothing else running and used 166.4 CPU-minutes (user 164.9, sys 1.6; the s
 `signoff/kilvane.toml`, `signoff/ota.toml` and `signoff/trim_dac.toml`. Every planted fault
 was caught: the crossed comparator inputs by `output_error` (18.0 to 20.8 mV), the lag
 capacitor returned to ground by `model_psrr`, the strobe gate registered on the rising
-edge by `logic_failures`, the overshoot sink's gate wired to its first inverter by
+edge by `logic_failures`, the overshoot sink's gate wired to its second stage's diode (drawn again for the proportional sink) by
 `sink_idle`, and the DAC unit drawn as a dummy by LVS. The rows from "Output with EN low"
 down are the project's own. The two stretch rows are missed and gate nothing, and
 `signoff/pending` lists them with the parts that are not built yet.
