@@ -36,6 +36,8 @@ bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 set num_threads=1
 save v(VOUT) v(LOAD) v(xdut.OUT) v(xdut.xcore.LAG) v(xdut.GATE) i(vbias) @n.xdut.xcore.xsink.xsink.nsg13_hv_nmos[ids]
 
+* The run ends at 62 us, so the light load lasts just over the 50 us that the post
+* script asks for.
 echo "release: 10 mA to the light load"
 tran 5n 62u 0 200n
 meas tran ibias avg i(vbias) from=5u to=9u

@@ -2,7 +2,7 @@ Kilvane overshoot sink loops
 .include $ROOT/circuits/regulator_core.sp
 .param state=1
 
-* supplies and bench references
+* supply the regulator and its references
 vin VIN 0 {vdd}
 vddl VDDL 0 {vlogic}
 vref VREFS 0 1.27
@@ -11,7 +11,7 @@ vbias VINB 0 {vdd}
 * The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
 bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
-* regulating state, trim at mid code
+* hold the regulating state, trim at mid code
 vrun RUN 0 {vlogic}
 vmil MIL 0 {vlogic}
 vbyp SS_BYP 0 {vlogic}
@@ -19,22 +19,22 @@ ven EN 0 {vlogic}
 vt4 T4 0 {vlogic}
 vzero ZERO 0 0
 
-* regulator with the sink's input and pull opened for injection
+* open the sink's input and pull
 xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP
 + GATE GATE OUT OUT FB VREF_SINK FB_SINK PULL regulator_core
 
-* sink reference, VREF less the shift that states 3 and 4 set
+* take the sink's reference from VREF, less the shift of states 3 and 4
 vshift VREF VREF_SINK dc 0
 
-* break at the detector input, between the divider tap and the sink's input
+* break the detector input, between the divider tap and the sink's input
 vinj_fb FB_SINK FB dc 0 ac 1
 iinj_fb 0 FB_SINK dc 0 ac 0
 
-* break at the pull output, between the sink's pull and the amplifier output
+* break the pull output, between the sink's pull and the amplifier's output
 vinj_pull OUT PULL dc 0 ac 0
 iinj_pull 0 OUT dc 0 ac 0
 
-* output capacitor, load in mA and forced current of each state
+* load the output, LOAD in mA, and force each state's current into it
 cout VOUT COUT 10n
 resr COUT 0 10m
 vload LOAD 0 dc {state == 4 ? 10 : 0.01}
@@ -51,6 +51,7 @@ iforce 0 VOUT dc {state == 1 ? 1m : (state == 2 ? 10.05m : 0)}
 
 .control
 set num_threads=1
+save v(VOUT) v(FB) v(FB_SINK) v(OUT) v(PULL) i(vin) i(vinj_fb) i(vinj_pull)
 let forced_a = @iforce[dc]
 let load_ma = @vload[dc]
 
@@ -72,7 +73,7 @@ if forced_a = 0
   alter vload dc = $&load_ma
 end
 
-* operating point of the loop-gain runs
+* print the operating point of the loop-gain runs
 echo "sink: operating point"
 op
 let vout_v = v(VOUT)
@@ -85,16 +86,16 @@ echo "pass_ma = $&pass_ma"
 echo "sink_vin_ma = $&vin_ma"
 
 * The injections are switched with alter, because a reset would also undo the state
-* set above. The plots are named by $curplot, since their numbers depend on the
-* operating points run before them.
+* set above. Each plot is found through $curplot, since its number depends on the
+* operating points run before it.
 
-* voltage injection at the detector input
+* inject a voltage at the detector input
 echo "sink: detector input, voltage"
 ac dec 20 10 100meg
 let tv = -v(FB)/v(FB_SINK)
 set voltage_run = $curplot
 
-* current injection at the detector input
+* inject a current at the detector input
 echo "sink: detector input, current"
 alter vinj_fb ac = 0
 alter iinj_fb ac = 1
@@ -103,7 +104,7 @@ let ti = i(vinj_fb)/(1 - i(vinj_fb))
 let tloop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
 wrdata sink_detector.txt tloop
 
-* voltage injection at the pull output
+* inject a voltage at the pull output
 echo "sink: pull output, voltage"
 alter iinj_fb ac = 0
 alter vinj_pull ac = 1
@@ -111,7 +112,7 @@ ac dec 20 10 100meg
 let tv = -v(PULL)/v(OUT)
 set voltage_run = $curplot
 
-* current injection at the pull output
+* inject a current at the pull output
 echo "sink: pull output, current"
 alter vinj_pull ac = 0
 alter iinj_pull ac = 1

@@ -46,6 +46,24 @@ xvph_enable VPHS PRE_HIGH_H GND GND sg13_hv_nmos w=4u l=0.45u ng=1
 xhigh_out OUT PRE_HIGHB_H VPH VIN sg13_hv_pmos w=2u l=0.4u ng=1
 xhigh_lag LAG PRE_HIGHB_H VPH VIN sg13_hv_pmos w=8u l=0.4u ng=2
 
+* light-load level of OUT, from replicas of the pass device and the follower
+* The pass replica carries 4 uA at the pass device's density at 35 uA, and the follower
+* replica 1 uA/um as the follower does at light load, so LIGHT follows OUT at 10 uA.
+xlight_pass LIGHT_GATE LIGHT_GATE VIN VIN sg13_hv_pmos w=570u l=0.5u ng=57
+xlight_follow LIGHT LIGHT LIGHT_GATE LIGHT_GATE sg13_hv_pmos w=4u l=0.4u ng=1
+xlight_mirror LIGHT VBN LIGHT_RUN GND sg13_hv_nmos w=4u l=2u ng=2
+xlight_run LIGHT_RUN RUN_H LIGHT_RAMP GND sg13_hv_nmos w=2u l=0.45u ng=1
+xlight_ramp LIGHT_RAMP SS_BYPB_H GND GND sg13_hv_nmos w=2u l=0.45u ng=1
+
+* LAG to the light-load level while RUN is high and SS_BYP low
+* The ramp's charging current drags Cp down through Rp while the amplifier is saturated.
+* Left below OUT's light-load level at the bypass, LAG held VOUT 20 to 26 mV high for
+* 15 us at ff_hot, at the overshoot sink's threshold.
+xlag_ramp_p1 LAG RUNB_H LAG_RAMP_P VIN sg13_hv_pmos w=4u l=0.4u ng=2
+xlag_ramp_p2 LAG_RAMP_P SS_BYP_H LIGHT VIN sg13_hv_pmos w=4u l=0.4u ng=2
+xlag_ramp_n1 LAG RUN_H LAG_RAMP_N GND sg13_hv_nmos w=4u l=0.45u ng=2
+xlag_ramp_n2 LAG_RAMP_N SS_BYPB_H LIGHT GND sg13_hv_nmos w=4u l=0.45u ng=2
+
 * LAG to VMID while RUN and PRE_HIGH are both low
 xlag_n1 LAG RUNB_H LAGM GND sg13_hv_nmos w=4u l=0.45u ng=2
 xlag_n2 LAGM PRE_HIGHB_H VREF GND sg13_hv_nmos w=4u l=0.45u ng=2

@@ -6,7 +6,7 @@ namespace eval release {
     variable names {vout load out lag gate sink}
 }
 
-# number of times values rise through level after start
+# count the rises of values through level after start
 proc release::pulses {times values level start} {
     set count 0
     set previous {}
@@ -19,7 +19,7 @@ proc release::pulses {times values level start} {
     return $count
 }
 
-# time and value of the first sample at the largest value in a window
+# find the first sample at the largest value in a window, as {time value}
 proc release::peak {times values from to} {
     set best {}
     foreach time $times value $values {
@@ -32,7 +32,7 @@ proc release::peak {times values from to} {
     return $best
 }
 
-# figures from the release waveforms
+# measure the release waveforms
 # The release starts where the load has fallen 1% of the way to the light load. The
 # settled level is the mean over the last 2 us, and the time to 1% counts from the
 # release to the last moment outside 1% of that level. A sink pulse is a rise of its
@@ -49,11 +49,11 @@ proc release::figures {columns} {
     set t_release [transient::cross $times $load [expr {$heavy - 0.01 * ($heavy - $light)}] fall]
     if {$end - $t_release < 50e-6} { error "the light load must last at least 50 us" }
 
-    # levels before and after
+    # average the levels before and after
     set before [transient::mean $times $vout [expr {$t_release - 2e-6}] $t_release]
     set final [transient::mean $times $vout [expr {$end - 2e-6}] $end]
 
-    # peak, the dip after it, and the time to 1%
+    # find the peak, the dip after it and the time to 1%
     lassign [release::peak $times $vout $t_release $end] t_peak peak
     set dip [transient::extreme $times $vout $t_peak $end min]
     set band [expr {0.01 * $final}]
@@ -61,7 +61,7 @@ proc release::figures {columns} {
     set out_peak [transient::extreme $times [dict get $columns out] $t_release $end max]
     set lag_peak [transient::extreme $times [dict get $columns lag] $t_release $end max]
 
-    # sink current before and after, and its pulses
+    # read the sink's current before and after, and count its pulses
     set sink_peak [transient::extreme $times $sink $t_release $end max]
     set sink_before [transient::mean $times $sink [expr {$t_release - 2e-6}] $t_release]
     set pulses [release::pulses $times $sink 5e-3 $t_release]

@@ -2,11 +2,11 @@
 source [file join [file dirname [info script]] loopgain.tcl]
 
 namespace eval sink {
-    # breaks in the order their figures are printed, with the tables the deck writes
+    # breaks in printing order, with the tables the deck writes
     variable breaks {detector sink_detector.txt pull sink_pull.txt}
 }
 
-# margin, crossover, crossing count, highest gain and low-frequency phase of one break
+# measure one break: margin, crossover, crossings, highest gain and low-frequency phase
 # A break whose loop gain stays below unity has no crossover. It counts as 180 degrees
 # of margin, since its loop cannot encircle -1. A loop that starts near +180 degrees
 # feeds back positively, and its margin is taken 360 degrees lower, so that it reads
@@ -29,7 +29,7 @@ proc sink::margins {rows} {
         crossings [dict get $result crossings] peak_db $peak_db phase_lf_deg $phase_lf]
 }
 
-# worse margin of the breaks, with each break's own figures
+# take the worse margin of the breaks, and print each break's own figures
 # tables holds the rows of each break by name.
 proc sink::figures {tables} {
     set figures [dict create]

@@ -42,7 +42,15 @@ set lines {
         "at most 2.6 (project)"
     {release_settle release_settle_mismatch} "Settling after a load release" "to within 1%, 10 mA to 10 uA, corners and 20 samples at ff_hot" us max
         "at most 40 (project)"
-    {sink_strength} "Overshoot sink current" "gate at VIN, after a release" mA min
+    {release_dip release_dip_mismatch release_dip_partial} "Lowest output after a load release" "10 mA to 10 uA, 1 mA and 5 mA" V min
+        "at least 2.490 (project)"
+    {release_pulses release_pulses_mismatch release_pulses_partial} "Rises of the sink current through 5 mA after a release" "10 mA to 10 uA, 1 mA and 5 mA" "" max
+        "at most 1 (project)"
+    {release_peak_partial} "Peak output after a partial release" "10 mA to 1 mA and 5 mA, 100 ns edge" V max
+        "at most 2.6 (project)"
+    {sink_pm_deg} "Overshoot sink phase margin" "1 and 10 mA forced, main loop aimed above the sink" deg min
+        "at least 45 (project, not met with the loop aimed above the sink)"
+    {sink_strength} "Overshoot sink current" "10.05 mA forced into VOUT, pass device off" mA min
         "at least 10 (project)"
     {sink_detector} "Overshoot detector current" "regulating, 10 uA to 10 mA" uA max
         "at most 3 (project)"

@@ -1,7 +1,7 @@
 # Load-release figure tests
 source [file join [file dirname [info script]] .. lib release.tcl]
 
-# sink current of trapezoidal pulses, each {start duration height} with 100 ns ramps
+# shape the sink's current as pulses {start duration height} with 100 ns ramps
 proc sink_current {time pulses} {
     set current 0.0
     foreach pulse $pulses {
@@ -13,7 +13,7 @@ proc sink_current {time pulses} {
     return $current
 }
 
-# synthetic release at 20 us to light mA: a jump of height, then a dip of depth that
+# build a release at 20 us to light mA: a jump of height, then a dip of depth that
 # decays with tau
 # The sink carries one 20 mA pulse from 20.31 us unless pulses are given.
 proc release_wave {height depth tau args} {

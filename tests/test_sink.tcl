@@ -1,5 +1,6 @@
 # Overshoot sink loop figure tests
 source [file join [file dirname [info script]] .. lib sink.tcl]
+set sink_post_script [file normalize [file join [file dirname [info script]] .. benches sink_post.tcl]]
 
 # sample T = sign a0 / ((1 + jf/p1)(1 + jf/p2)) from 10 Hz to 100 MHz, 20 points a decade
 proc sink_loop {a0 p1 p2 {sign 1.0}} {
@@ -16,7 +17,7 @@ proc sink_loop {a0 p1 p2 {sign 1.0}} {
     return $rows
 }
 
-# exact crossover and margin of the same loop, by bisection on |T| = 1
+# find the exact crossover and margin of the same loop by bisection on |T| = 1
 proc sink_loop_margin {a0 p1 p2} {
     set low 1.0
     set high 1e9
@@ -44,15 +45,13 @@ proc sink_folder {tables} {
 
 # run the sink post script on a folder
 proc sink_post {folder} {
-    set script [file normalize [file join [file dirname [info script]] .. benches sink_post.tcl]]
+    set script $::sink_post_script
     set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
     set ::env(SIGNOFF_DIR) $folder
     set failed [catch {exec tclsh $script 2>@1} text]
     if {$saved eq ""} { unset ::env(SIGNOFF_DIR) } else { set ::env(SIGNOFF_DIR) $saved }
     return [list $failed $text]
 }
-set sink_post_script [file normalize [file join [file dirname [info script]] .. benches sink_post.tcl]]
-
 harness::check "one break gives its exact margin, crossover and peak gain" {
     lassign [sink_loop_margin 1000.0 1e3 1e6] frequency margin
     set result [sink::margins [sink_loop 1000.0 1e3 1e6]]
