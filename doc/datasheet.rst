@@ -25,7 +25,7 @@ Block diagram
    │                             ├─[compensation] Rz+Cc to VOUT and VIN, Rp+Cp to VIN
    │                             └─[comparator] against VREF ─[level_down]─► CMP
    └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
-         FB, VREF ─[overshoot_sink]─ NMOS from VOUT to GND, and 8 uA into the lag node
+         FB, VREF ─[overshoot_sink]─ proportional NMOS from VOUT to GND, and a pull on OUT
 
   EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                               └─► READY, CODE[4:0]
@@ -159,7 +159,11 @@ logic synchronises EN in two flops. Both OTA inputs are then tied to VREF, the p
 held at VIN, and a successive-approximation search sets the trim code, two clock cycles a
 bit. The comparator strobes on a rising edge and the logic samples its decision on the
 next falling edge. OUT is then preset high, the loop is released with a 2 us soft start on
-INN, and READY is asserted 12 cycles later. In the regulating state the comparator's clock
+INN, and READY is asserted 12 cycles later. Through the soft start the lag node is held at
+OUT's light-load level, which a replica of the pass device and the follower sets, so that
+the ramp ends within a few millivolts of the regulated output at every corner. The pass
+device carries up to 12 mA at tt, and up to 15.5 mA at ss_cold, in the 2 us after the
+release while it charges the output. In the regulating state the comparator's clock
 is stopped and no switch toggles, so CLK may stop.
 
 .. list-table:: Start-up sequence, in rising edges of CLK after EN is asserted
@@ -183,10 +187,10 @@ is stopped and no switch toggles, so CLK may stop.
      - OUT and the lag node preset high, the Miller capacitor back on VOUT
    * - 15
      - 15 us
-     - Loop released (RUN), soft start begins
+     - Loop released (RUN), soft start begins, lag node held at OUT's light-load level
    * - 27
      - 27 us
-     - Soft-start resistor bypassed, READY asserted
+     - Soft-start resistor bypassed, lag node released, READY asserted
 
 If EN falls at any time, every control returns to its off state at once and the next
 enable starts a new calibration. A clock that stops during the search holds the sequence

@@ -424,8 +424,8 @@ it was sized:
 
 These figures are from probe decks of the sink alone with the bias cell and the divider,
 VOUT swept or forced, at tt, ss_cold and ff_hot. The onset at ff_hot lies only 9 to
-12 mV above regulation and at the soft start's end (2.520 to 2.526 V over 20 samples),
-where the sink conducts well under a milliampere. At ff_hot the static 10 mA point misses
+12 mV above regulation. The soft start used to end at 2.520 to 2.526 V there, at the
+onset, and now ends within 6 mV of 2.5 V (next note). At ff_hot the static 10 mA point misses
 the 2.59 V budget by 20 mV. On a release the pull cuts the pass device before the sink
 needs all of it, so the release peak holds (below).
 
@@ -511,6 +511,68 @@ The weakest pull tried still has more loop gain through the pass device than the
 so a pull that keeps its effect on a release cannot hold this state's margin. The next
 revision should take the pull's gain down as the pass device's current rises (a pull
 on the lag node, whose capacitor slows it, rather than on OUT) and judge both.
+
+Soft-start end at ff_hot
+------------------------
+
+Over 20 samples at ff_hot the soft start ended 20 to 26 mV above 2.5 V and relaxed over
+about 15 us, at the overshoot sink's threshold. At release the lag node is preset to VPH,
+the pass-off level. While the ramp charges the output, the error amplifier is saturated
+and holds OUT well below the lag node, and the charging current through Rp drags Cp down
+by 0.39 to 0.43 V at every corner. The preset lies 0.60 V above the lag node's final
+10 uA level at ss_cold and 0.48 V at tt, but only 0.28 V at ff_hot, so there Cp ended about
+0.13 V low. With a gain of about 13 from VOUT to OUT, VOUT then sat about 20 mV high
+until Cp recovered (Rp Cp about 11 us). The bypass of the soft-start resistor accounts for
+0.4 mV of it.
+
+``circuits/cal_switches.sp`` now generates OUT's light-load level from a replica of the
+pass device at its 35 uA density stacked with a replica of the follower, and holds the
+lag node at it while RUN is high and SS_BYP low. The replica draws 4 uA only during the
+soft start. The VPH preset is unchanged. Every attempt was a ``signoff sim`` run of
+``startup`` at the corner named, with the comparator sink up to attempt 11:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak (V)
+     - Outcome
+   * - None (ff_hot, tt, ss_cold)
+     - 2.5218, 2.4995, 2.4962
+     - Start-up 21.7, 25.7 and 27.0 us
+   * - Soft-start resistor doubled, or halved (ff_hot)
+     - 2.5292, 2.5389
+     - The sink fired once (9.2 and 17.4 mA). Dropped
+   * - Lag preset 0.15 V higher, or lower (ff_hot)
+     - 2.5164, 2.5271
+     - Confirms the lag node's level as the cause
+   * - 40 pF more on the lag node during the soft start
+     - 2.5068 (ff_hot)
+     - About 28,000 um2, and the ss_cold error rose from 4.0 to 5.7 mV. Dropped
+   * - Lag preset held two cycles into RUN (logic change)
+     - 2.5150 (ff_hot)
+     - Dropped
+   * - Lag node preset to the replica and held there
+     - 2.5028, 2.5010, 2.5011
+     - Inrush 10.8 to 17.1 mA. Dropped
+   * - VPH preset, then held at the replica until the bypass
+     - 2.5029, 2.5012, 2.5011
+     - Kept. Start-up 23.4, 24.3 and 25.9 us
+
+With the proportional sink the kept change gives a peak of 2.5018 to 2.5057 V and a
+start-up time of 23.2 to 23.6 us over 20 samples at ff_hot, and the sink's current
+during the start-up stays below 68 nA. At ss_cold the light-load error had carried about
+3.8 mV of VOUT still rising when it was read, and over 20 samples it is now 1.56 to
+3.83 mV. Two costs remain. The pass current in the 2 us after release rises to 12.0 mA at
+tt and up to 15.5 mA over the ss_cold samples, which the current limit's floor must clear.
+With 10 mA of load from time zero, which no row covers, VOUT reaches 1% about 3 us later
+at tt (39.6 against 36.2 us from enable), because the lag node is held at the light-load
+level until the bypass.
+
+``t_step_10mv_us``, from the 10 uA to 10 mA step to VOUT within 10 mV of its heavy-load
+level, is 25.2 us at tt, 19.7 at ff_hot and 25.9 at ss_cold. The lag branch's doublet
+sets it: after the step OUT falls about 0.45 V while Cp keeps its charge, and the error
+that this leaves decays with Rp Cp.
 
 Stress on the wind-up detector
 ------------------------------

@@ -375,9 +375,11 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
    * - G4
      - ff_hot, 20 samples: the soft start ends 20 to 26 mV above 2.5 V, at the sink's trip.
      - minor
-     - Not mended. The proportional sink conducts well under 1 mA there instead of
-       firing, and the start-up bench prints its pulses and peak.
-     - ``startup`` prints ``sink_pulses`` and ``sink_peak_ma``.
+     - The lag node is held at OUT's light-load level, from a replica of the pass
+       device and the follower, until the bypass (design notes, Soft-start end at
+       ff_hot).
+     - ``startup`` with 20 samples at ff_hot: peak 2.5018 to 2.5057 V, sink at most
+       68 nA; ``sink_pulses`` and ``sink_peak_ma`` printed.
    * - H1
      - A proportional sink needs a gain of 8 and an 8.5 MHz crossover at 10 mA, which a
        3 uA detector with constant bias cannot give.

@@ -219,8 +219,8 @@ proc plot_release {} {
     set results [release::figures $columns]
     set rows {}
     foreach time [dict get $columns time] vout [dict get $columns vout] load [dict get $columns load] \
-            sink [dict get $columns sink] {
-        lappend rows [list [format %.5f [expr {$time * 1e6}]] $vout $load [expr {1e3 * $sink}]]
+            sink [dict get $columns sink] out [dict get $columns out] {
+        lappend rows [list [format %.5f [expr {$time * 1e6}]] $vout $load [expr {1e3 * $sink}] $out]
     }
     write_data build/plot/release_ff_hot.dat $rows
     foreach figure {vout_peak_v vout_dip_v t_settle_us vout_before_v vout_final_v sink_peak_ma sink_pulses} {
@@ -232,12 +232,19 @@ proc plot_release {} {
 set multiplot layout 2,1 title "Load release 10 mA to 10 uA, 100 ns edge, 10 nF, ff\\_hot (@CAPTION@)"
 set xrange [5:40]
 set ylabel "VOUT (V)"
+set y2label "OUT (V)"
+set y2tics
+set ytics nomirror
 set key top right
 plot "@DATA@" using 1:2 with lines lw 2 title "VOUT, peak @PEAK@ V", \
-     2.6 with lines dt 2 lc "black" title "2.6 V"
+     2.6 with lines dt 2 lc "black" title "2.6 V", \
+     "@DATA@" using 1:5 axes x1y2 with lines lw 1 lc "blue" title "OUT"
+unset y2label
+unset y2tics
+set ytics mirror
 set xlabel "time (us)"
 set ylabel "current (mA)"
-set yrange [-0.5:20]
+set yrange [-0.5:12]
 plot "@DATA@" using 1:3 with lines lw 2 lc "dark-green" title "load current", \
      "@DATA@" using 1:4 with lines lw 1 lc "red" title "overshoot sink"
 unset multiplot
