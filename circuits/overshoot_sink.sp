@@ -55,9 +55,10 @@ xsink VOUT SINK_GATE GND GND sg13_hv_nmos w=150u l=0.45u ng=15
 * A replica at 1/150 of the sink feeds a PMOS mirror, so the pull flows only once the
 * sink conducts and rests at picoamperes with it. The stop device, its gate on VIN, ends
 * the pull where OUT reaches VIN less an NMOS threshold with body effect, near OUT's
-* light-load level, so that neither OUT nor the lag node winds up.
+* light-load level, so that neither OUT nor the lag node winds up. It is kept at the
+* minimum width, because its channel and drain hang on OUT, which has no capacitance to spare.
 xreplica PULL_DIODE SINK_GATE GND GND sg13_hv_nmos w=1u l=0.45u ng=1
 xpull_diode PULL_DIODE PULL_DIODE VIN VIN sg13_hv_pmos w=4u l=0.4u ng=1
 xpull PULL_SOURCE PULL_DIODE VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1
-xpull_stop PULL_SOURCE VIN PULL GND sg13_hv_nmos w=8u l=0.45u ng=2
+xpull_stop PULL_SOURCE VIN PULL GND sg13_hv_nmos w=1u l=0.45u ng=1
 .ends overshoot_sink

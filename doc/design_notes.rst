@@ -512,6 +512,17 @@ so a pull that keeps its effect on a release cannot hold this state's margin. Th
 revision should take the pull's gain down as the pass device's current rises (a pull
 on the lag node, whose capacitor slows it, rather than on OUT) and judge both.
 
+Phase margin lost to the pull's stop device
+--------------------------------------------
+
+The ``make check`` run of commit 7227b22 gave 50.39 degrees at 10 mA at ss, 3.6 V and
+-40 C, against 52.62 before the proportional sink, and 51.49 at ss_cold against 53.85.
+The pull's stop device, drawn at 8 um with its gate on VIN, conducts while the pull is
+idle, so its channel, its drain and the pull's drain all hung on OUT, which has no
+capacitance to spare at the 10 mA crossover. At the minimum width of 1 um the same bench
+reads 52.37 degrees (2 um: 52.05), and the release at ff_hot with the 100 ns edge is
+unchanged (peak 2.581 V, dip 2.498 V, ``signoff sim`` of ``stability`` and ``release``).
+
 Soft-start end at ff_hot
 ------------------------
 
