@@ -210,19 +210,27 @@ The pass device can only source current, so when the load falls faster than the 
 turn it down, the excess charges the output capacitor. An overshoot sink discharges it.
 A detector compares FB with VREF and drives an NMOS from VOUT to GND whose current grows
 with VOUT above a set point: about 100 nA at 2.514 V (ff_hot) to 2.528 V (ss_cold),
-1 mA at 2.55 to 2.56 V, and 10 mA at 2.58 to 2.61 V. While the sink conducts, a copy of
+1 mA at 2.55 to 2.56 V, and 10 mA at 2.58 to 2.61 V (probe decks of the sink alone). While the sink conducts, a copy of
 its current lifts the error amplifier's output, which turns the pass device down. That
 pull stops near OUT's light-load level, so the loop takes over again without winding
 up. The detector draws 2 uA from VIN, and while the output regulates the sink conducts at
 most 14 nA at ff_hot. The sink is off while EN is low and during calibration.
 
-After a 10 mA to 10 uA release with a 100 ns edge at ff_hot, VOUT peaks at 2.582 V, dips
-no lower than 2.498 V, and is within 1% of its final level 17.5 us after the release. The
-sink's current rises once, to about 5 mA, and falls back without switching. At tt and
-ss_cold the peak is 2.561 and 2.548 V. The release from 10 mA to 1 mA or 5 mA behaves the
-same way, with a lower peak. These figures are from ``signoff sim`` runs of the release
-bench, OTA and trim DAC extracted. The README's table gives every corner and the 20
-mismatch samples at ff_hot.
+After a 10 mA to 10 uA release with a 100 ns edge at ff_hot, VOUT peaks at 2.581 V and
+the sink's current rises once, to 4.9 mA, and falls back without switching. The pull
+lifts OUT within half a microsecond. VOUT then sits near 2.55 V while the sink carries a
+few hundred microamperes, and falls smoothly as the error amplifier moves OUT the rest of
+the way to its light-load level. It is within 1% of its final level 17.6 us after the
+release and dips no lower than 2.498 V. The release from 10 mA to 1 mA or 5 mA behaves
+the same way, with a lower peak. The README's table gives every corner, both edges and
+the 20 mismatch samples at ff_hot.
+
+.. figure:: release_ff_hot.png
+   :width: 90%
+
+   Output, OUT and sink current during a 10 mA to 10 uA release with a 100 ns edge at
+   ff_hot: peak 2.581 V, within 1% after 17.6 us (transistors, OTA and trim DAC
+   extracted, ``make plots`` on the circuits of commit 19bff3b).
 
 If the error amplifier's offset were beyond the trim's reach and the loop aimed above the
 sink's set point, the sink would carry the difference. With 10 mA of load in that state
@@ -261,7 +269,7 @@ Typical curves
 --------------
 
 The curves from the transistors were made by ``make plots`` on the circuits of commit
-3920434, and those from the model by ``make model-records`` at commit 4eed2ee, before the
+19bff3b, and those from the model by ``make model-records`` at commit 4eed2ee, before the
 overshoot sink was added. The sink is off in the regulating state, and the model does not
 hold it.
 
@@ -269,13 +277,13 @@ hold it.
    :width: 90%
 
    Loop gain at tt, opened at the buffer input, at 10 uA (72.8 degrees at 82.8 kHz) and
-   10 mA (55.7 degrees at 1.59 MHz) (transistors, OTA and trim DAC extracted).
+   10 mA (55.5 degrees at 1.58 MHz) (transistors, OTA and trim DAC extracted).
 
 .. figure:: rejection_tt.png
    :width: 90%
 
    Supply rejection against frequency at 10 mA at the three corners, 37.2 dB (tt),
-   37.2 dB (ss_cold) and 36.3 dB (ff_hot) at 100 kHz (transistors, OTA and trim DAC
+   37.1 dB (ss_cold) and 36.2 dB (ff_hot) at 100 kHz (transistors, OTA and trim DAC
    extracted).
 
 .. figure:: model_trim_transfer.png
