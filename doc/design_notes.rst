@@ -512,6 +512,13 @@ so a pull that keeps its effect on a release cannot hold this state's margin. Th
 revision should take the pull's gain down as the pass device's current rises (a pull
 on the lag node, whose capacitor slows it, rather than on OUT) and judge both.
 
+The release and the sink were also run at three crossings on commit 19bff3b
+(``signoff sim`` with ``--at``, 100 ns edge). At ss, 2.9 V and 105 C the full release
+peaked at 2.581 V and settled in 26.8 us, the longest seen, and the sink held 1 and 10 mA
+forced at 2.563 and 2.613 V with 77 and 86 degrees. At ff, 2.9 V and 105 C the peak was
+2.584 V and the dip 2.498 V. At ff, 3.6 V and -40 C the peak was 2.555 V. No partial
+release pulsed or dipped below 2.502 V.
+
 Phase margin lost to the pull's stop device
 --------------------------------------------
 
