@@ -76,7 +76,7 @@ echo "vmid_v 1.27" > offset.txt
 * find the centre code's trip point, coarse then fine
 * Every measure is preset to 0 because a failed one keeps the old value.
 echo "offset_trim: code 16"
-dc vinp 1.2 1.34 100u
+dc vinp 1.2 1.34 500u
 let coarse = 0
 meas dc coarse find v(inp) when v(out)=1.27
 if coarse = 0
@@ -85,7 +85,7 @@ if coarse = 0
 end
 let start = coarse - 2m
 let stop = coarse + 2m
-dc vinp $&start $&stop 1u
+dc vinp $&start $&stop 5u
 let cross = 0
 let inp_low = 0
 let inp_high = 0
@@ -137,16 +137,16 @@ foreach trim 0 31
   echo "offset_trim: code $trim"
   alterparam code=$trim
   reset
-  dc vinp 1.2 1.34 100u
+  dc vinp 1.2 1.34 500u
   let coarse = 0
   meas dc coarse find v(inp) when v(out)=1.27
   if coarse = 0
     set failed
     let coarse = 1.27
   end
-  let start = coarse - 0.5m
-  let stop = coarse + 0.5m
-  dc vinp $&start $&stop 1u
+  let start = coarse - 1.5m
+  let stop = coarse + 1.5m
+  dc vinp $&start $&stop 10u
   let cross = 0
   meas dc cross find v(inp) when v(out)=1.27
   if cross = 0

@@ -120,13 +120,15 @@ down are the project's own. The two stretch rows are missed and gate nothing, an
 Each block's shortest bench was also run once at seven corner crossings (slow and cold
 at 2.9 and 3.6 V, fast and hot at 2.9 V, slow and hot at 2.9 V, fast and cold at 3.6 V,
 and slow and fast transistors with the other extreme of passives), outside CI, by
-`make crossings` on commit 7094416. `doc/crossings.rst` holds every figure. No block
-stopped working there; the least phase margin is 52.6 degrees (fast, cold, 3.6 V, 10 mA),
-the least phase valley 11.0 degrees (fast, hot, 2.9 V, 10 uA), the least supply rejection
-32.05 dB (fast, hot, 2.9 V), the weakest overshoot sink 10.4 mA (slow, hot, 2.9 V), the
-highest release peak 2.571 V, the longest release 18.3 us (slow, hot, 2.9 V, 1 us edge),
-and the largest drain-source voltage of a conducting device 3.17 V (fast MOS with wcs
-passives, 10 uA).
+`make crossings` on commit 7094416. `doc/crossings.rst` holds every figure. That sweep
+predates the proportional overshoot sink and has not been run since, so its sink and
+release figures describe the earlier comparator sink. No block stopped working there; the
+least phase margin is 52.6 degrees (fast, cold, 3.6 V, 10 mA), the least phase valley
+11.0 degrees (fast, hot, 2.9 V, 10 uA), the least supply rejection 32.05 dB (fast, hot,
+2.9 V), and the largest drain-source voltage of a conducting device 3.17 V (fast MOS with
+wcs passives, 10 uA). The proportional sink's release was run at three of the crossings
+on commit 19bff3b, with a highest peak of 2.584 V and a longest settling of 26.8 us
+(design notes, section Proportional overshoot sink).
 
 The drawn cells, from `signoff run` on their own configurations in the same run:
 
