@@ -21,5 +21,5 @@ export CTS_BUF_DISTANCE = 100
 # Fill with filler cells only
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Use three threads of the shared machine
-export NUM_CORES = 3
+# Use two threads of the shared machine
+export NUM_CORES = 2

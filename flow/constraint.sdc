@@ -16,8 +16,8 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Budget the data ports
-set_input_delay -max $port_delay -clock clk [get_ports cmp]
-set_input_delay -min 0 -clock clk [get_ports cmp]
+set_input_delay -max $port_delay -clock clk [get_ports {cmp limit}]
+set_input_delay -min 0 -clock clk [get_ports {cmp limit}]
 set_output_delay -max $port_delay -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 

@@ -15,7 +15,11 @@ module kilvane_ctrl_tb;
   localparam int READY_EDGE = 27;
   localparam string SEQUENCE_RISES = "5@11 1@14 1@14 1@15 1@27 1@27";
   localparam int SETTLE_EDGES = 35;
-  localparam realtime LIMIT = 20e6;
+  localparam realtime TIME_LIMIT = 20e6;
+
+  // Retry cases set LIMIT and look at the controls at fixed phases of each cycle
+  localparam realtime LIMIT_PHASE = 300.0;
+  localparam realtime LOOK_PHASE = 600.0;
 
   // Analog model, its trim step between the corners' 1.07 and 1.49 mV
   // OUT gains 6.5 mV/us for each unit of differential residual, and a code is two units.
@@ -33,10 +37,10 @@ module kilvane_ctrl_tb;
 
   typedef enum int {
     CODE, RESIDUAL, STROBE_COUNT, SEQUENCE, REGULATING, GUARD, INTEGRATION, PRESETS,
-    OFF, STOPPED, GLITCH, WATCHDOG, CHECKS
+    OFF, STOPPED, GLITCH, RETRY, TRIM_KEPT, WATCHDOG, CHECKS
   } check_t;
 
-  logic clk = 1'b0, clock_on = 1'b1, en, cmp = 1'bx;
+  logic clk = 1'b0, clock_on = 1'b1, en, cmp = 1'bx, limit = 1'b0;
   wire run, pre_mid, pre_high, mil, strobe, ss_byp, ready;
   wire [4:0] code;
   wire [11:0] outputs = {run, pre_mid, pre_high, mil, strobe, ss_byp, ready, code};
@@ -52,10 +56,28 @@ module kilvane_ctrl_tb;
   realtime last_strobe = -1e9, last_move = -1e9, closest = 1e9;
   bit frozen = 1'b0;
   check_t frozen_check = STOPPED;
-  int calibrations = 0;
+  int calibrations = 0, retries = 0;
   int stop_edges[13] = '{0, 1, 2, 3, 4, 5, 6, 9, 13, 14, 15, 20, 27};
   realtime high_glitches[6][2] = '{'{130, 30}, '{100, 300}, '{350, 300}, '{900, 300}, '{600, 700},
                                    '{480, 990}};
+  int calibration_limits[2] = '{13, 16};
+  string regulating_cases[7][3] = '{
+      '{"held, retried while it lasts", "H50 L31", "R4 O16 P1 S4 O16 P1 S4 O16 P1 S12 R6"},
+      '{"removed in the wait", "H10 L29", "R4 O16 P1 S12 R6"},
+      '{"removed in the soft start", "H22 L20", "R4 O16 P1 S12 R9"},
+      '{"one cycle", "H1 L8", "R9"},
+      '{"two cycles", "H2 L35", "R4 O16 P1 S12 R4"},
+      '{"alternating cycles", "H1 L1 H1 L1 H1 L4", "R9"},
+      '{"pulses shorter than a cycle", "L1 i1 L2 e1 L2 e1 L1 e1 L1 i1 e1 L4", "R17"}};
+  string soft_start_cases[4][3] = '{
+      '{"three cycles in the soft start", "L1 H3 L12", "S10 R6"},
+      '{"four cycles in the soft start", "L1 H4 L35", "S7 O16 P1 S12 R4"},
+      '{"three cycles before ready and one after", "L6 H3 L35", "S10 R1 O16 P1 S12 R4"},
+      '{"pulses shorter than a cycle in the soft start", "i4 L1 e1 L1 e1 L8", "S10 R6"}};
+  string dropped_cases[3][3] = '{
+      '{"EN dropped in the wait", "H10", "R4 O6"},
+      '{"EN dropped in the high preset", "H4 L17", "R4 O16 P1"},
+      '{"EN dropped in the soft start after a retry", "H4 L20", "R4 O16 P1 S3"}};
   realtime low_glitches[8][3] = '{'{4, 130, 30}, '{7, 130, 30}, '{7, 600, 300}, '{11, 100, 700},
                                   '{11, 650, 700}, '{20, 300, 950}, '{30, 250, 30}, '{30, 800, 400}};
 
@@ -180,6 +202,7 @@ module kilvane_ctrl_tb;
   end
 
   always @(negedge pre_high) high_fell = $realtime;
+  always @(negedge run) if (en === 1'b1) retries++;
   always @(posedge run) run_at = $realtime;
   always @(posedge ready) ready_at = $realtime;
 
@@ -247,6 +270,99 @@ module kilvane_ctrl_tb;
     drop(3 * PERIOD);
   endtask
 
+  // Spell out runs such as "R4 O16 P1" as one letter a cycle
+  function automatic string spell(input string runs);
+    string text = "";
+    byte letter = 0;
+    int count = 0;
+    for (int index = 0; index <= runs.len(); index++) begin
+      byte character = index < runs.len() ? runs[index] : " ";
+      if (character >= "0" && character <= "9") count = 10 * count + character - "0";
+      else if (character != " ") letter = character;
+      else if (letter != 0) begin
+        repeat (count) text = $sformatf("%s%c", text, letter);
+        letter = 0;
+        count = 0;
+      end
+    end
+    return text;
+  endfunction
+
+  // Controls expected in each state of the release
+  // The letters are O for off with the code kept, P for the high preset, S for the soft start and
+  // R for regulating. The bits follow the controls vector, pre_mid first.
+  function automatic logic [5:0] state_controls(input byte state);
+    case (state)
+      "O": return 6'b000000;
+      "P": return 6'b011000;
+      "S": return 6'b001100;
+      "R": return 6'b001111;
+      default: $fatal(1, "no state '%c' in an expected sequence", state);
+    endcase
+  endfunction
+
+  // Set LIMIT and check the controls once a cycle from a rising edge
+  // A drive is spelled in letters as well: L low, H high, i a pulse from 350 to 550 ns that misses
+  // both edges, and e a pulse from 800 ns across the next rising edge. The task returns in the last
+  // cycle, after its check.
+  task automatic follow(input string label, input string drive, input string expected);
+    string levels = spell(drive), states = spell(expected);
+    string names[6] = '{"ready", "ss_byp", "run", "mil", "pre_high", "pre_mid"};
+    logic [5:0] previous = controls, want;
+    logic [4:0] kept = code;
+    int rises_before[6], wanted_rises[6], strobes_before = strobes, retries_before = retries;
+    realtime start;
+    if (levels.len() != states.len())
+      $fatal(1, "%s: %0d cycles of LIMIT against %0d expected", label, levels.len(), states.len());
+    if (code !== expected_code())
+      fail(CODE, $sformatf("%s: code %0d at the start, expected %0d", label, code, expected_code()));
+    foreach (rises[index]) begin
+      rises_before[index] = rises[index];
+      wanted_rises[index] = 0;
+    end
+
+    for (int cycle = 0; cycle < states.len(); cycle++) begin
+      if (cycle > 0) @(posedge clk);
+      start = $realtime;
+
+      // Drive LIMIT
+      #(LIMIT_PHASE);
+      case (levels[cycle])
+        "L": limit = 1'b0;
+        "H": limit = 1'b1;
+        "i": begin
+          limit = 1'b0;
+          #(50) limit = 1'b1;
+          #(200) limit = 1'b0;
+        end
+        "e": limit = 1'b0;
+        default: $fatal(1, "no LIMIT drive '%c'", levels[cycle]);
+      endcase
+
+      // Check the controls and the kept code
+      #(start + LOOK_PHASE - $realtime);
+      want = state_controls(states[cycle]);
+      for (int index = 0; index < 6; index++) if (want[index] && !previous[index]) wanted_rises[index]++;
+      previous = want;
+      if (controls !== want)
+        fail(RETRY, $sformatf("%s, cycle %0d: pre_mid, pre_high, mil, run, ss_byp, ready %b, not %b (%c)",
+                              label, cycle, controls, want, states[cycle]));
+      if (code !== kept) fail(TRIM_KEPT, $sformatf("%s, cycle %0d: code %0d, not %0d", label, cycle, code, kept));
+      if (cycle > 0 && states[cycle] == "S" && states[cycle - 1] == "P" && high_fell != run_at)
+        fail(RETRY, $sformatf("%s, cycle %0d: the high preset did not open with the release", label, cycle));
+      if (levels[cycle] == "e") #(start + 800 - $realtime) limit = 1'b1;
+    end
+
+    // Compare the edges seen with the sequence
+    for (int index = 0; index < 6; index++)
+      if (rises[index] - rises_before[index] != wanted_rises[index])
+        fail(RETRY, $sformatf("%s: %s rose %0d times, not %0d", label, names[index],
+                              rises[index] - rises_before[index], wanted_rises[index]));
+    if (strobes != strobes_before)
+      fail(TRIM_KEPT, $sformatf("%s: %0d strobes", label, strobes - strobes_before));
+    $display("%s: %0d cycles, %0d retries, code %0d kept", label, states.len(), retries - retries_before, kept);
+  endtask
+
   // Stop the clock within a half cycle after an edge, and start it again
   task automatic stop_clock(input realtime hold);
     #(HALF * 0.4);
@@ -274,7 +390,7 @@ module kilvane_ctrl_tb;
   endtask
 
   initial begin
-    #(LIMIT);
+    #(TIME_LIMIT);
     fail(WATCHDOG, "the bench ran past its simulated time limit");
     finish();
   end
@@ -388,6 +504,58 @@ module kilvane_ctrl_tb;
       check_calibration("  restarted", 1'b1);
       #(HALF * 0.674);
       drop(3 * PERIOD);
+    end
+
+    // Hold LIMIT through calibration, and on into the soft start for three counted cycles
+    // LIMIT counts only while run is high, so neither case may retry or change the code.
+    $display("LIMIT during calibration");
+    foreach (calibration_limits[index]) begin
+      limit = 1'b1;
+      enable(spread(index + 23), 230.0);
+      wait_edges(calibration_limits[index]);
+      #(LIMIT_PHASE) limit = 1'b0;
+      check_calibration($sformatf("  LIMIT from before EN to edge %0d", calibration_limits[index]), 1'b1);
+      #(HALF * 0.674);
+      drop(3 * PERIOD);
+    end
+
+    // Short OUT while regulating
+    // The synchroniser delays LIMIT by two edges, so two cycles of it retry at the fourth edge.
+    $display("retry while regulating");
+    foreach (regulating_cases[index]) begin
+      enable(spread(index + 29), 230.0);
+      check_calibration("  calibrated", 1'b1);
+      @(posedge clk);
+      follow($sformatf("  %s", regulating_cases[index][0]), regulating_cases[index][1],
+             regulating_cases[index][2]);
+      #(HALF * 0.274);
+      limit = 1'b0;
+      drop(3 * PERIOD);
+    end
+
+    // Short OUT in the soft start, from edge 17 with ready due at edge 27
+    $display("retry in the soft start");
+    foreach (soft_start_cases[index]) begin
+      enable(spread(index + 37), 230.0);
+      wait_edges(RUN_EDGE + 2);
+      follow($sformatf("  %s", soft_start_cases[index][0]), soft_start_cases[index][1],
+             soft_start_cases[index][2]);
+      #(HALF * 0.274);
+      limit = 1'b0;
+      drop(3 * PERIOD);
+    end
+
+    // Drop EN in each state of a retry with LIMIT still high, then calibrate afresh
+    $display("EN dropped during a retry");
+    foreach (dropped_cases[index]) begin
+      enable(spread(index + 43), 230.0);
+      check_calibration("  calibrated", 1'b1);
+      @(posedge clk);
+      follow($sformatf("  %s", dropped_cases[index][0]), dropped_cases[index][1], dropped_cases[index][2]);
+      limit = 1'b1;
+      drop(3 * PERIOD);
+      limit = 1'b0;
+      calibrate(spread(index + 47), 350.0, "  enabled again");
     end
 
     finish();
