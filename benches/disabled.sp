@@ -12,7 +12,7 @@ vbias VINB 0 {vdd}
 bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 vzero ZERO 0 0
 xdut VIN VOUT 0 VREF IBIAS VDDL ZERO ZERO ZERO ZERO ZERO ZERO ZERO
-+ ZERO ZERO ZERO ZERO ZERO CMP regulator
++ ZERO ZERO ZERO ZERO ZERO CMP LIMIT regulator
 
 * output capacitor, no load
 cout VOUT 0 10n

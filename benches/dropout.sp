@@ -17,7 +17,7 @@ vbyp SS_BYP 0 {vlogic}
 ven EN 0 {vlogic}
 vt4 T4 0 {vlogic}
 vzero ZERO 0 0
-xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP regulator
+xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP LIMIT regulator
 
 * output capacitor and load
 cout VOUT 0 10n

@@ -81,10 +81,11 @@ proc main {root} {
         "* regulator pins around the fitted model\n" \
         [post::read_file model_card.sp] \
         ".subckt regulator VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP\n" \
-        "+ T4 T3 T2 T1 T0 CMP\n" \
+        "+ T4 T3 T2 T1 T0 CMP LIMIT\n" \
         "nmodel VIN VOUT GND VREF OUT OUT kilvane_fit code=16\n" \
         "rbias IBIAS GND 300k\n" \
         "rcmp CMP GND 1meg\n" \
+        "rlimit LIMIT GND 1meg\n" \
         ".ends regulator\n"]
     set model [string map [list $include \
         "[model_fit::parameters_only $header]\n.include $folder/model/regulator.sp" \

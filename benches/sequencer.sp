@@ -12,7 +12,7 @@ Kilvane sequencer: logic through d_cosim, level shifters and a model comparator
 * unit adds to FOLD_B while RUN is low and to FOLD_A once it is high, so the search stops at
 * floor(target + 1/4) and leaves target - 1/4 - code, within half a step, while regulating.
 .subckt regulator VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
-+ T4 T3 T2 T1 T0 CMP
++ T4 T3 T2 T1 T0 CMP LIMIT
 xls_en VIN VDDL GND EN EN_H ENB_H level_up
 xls_run VIN VDDL GND RUN RUN_H RUNB_H level_up
 xls_pre_mid VIN VDDL GND PRE_MID PRE_MID_H PRE_MIDB_H level_up
@@ -26,6 +26,9 @@ xls_t2 VIN VDDL GND T2 T2_H TB2_H level_up
 xls_t1 VIN VDDL GND T1 T1_H TB1_H level_up
 xls_t0 VIN VDDL GND T0 T0_H TB0_H level_up
 xls_cmp VIN VDDL GND Q CMP level_down
+
+* limit flag, low, since no load current flows in the stand-in
+rlimit LIMIT GND 1meg
 
 * TG gate loads
 cl_en EN_H GND 50f

@@ -44,5 +44,5 @@ xpin_code0 CODE0 T0_A VDDL GND sg13g2_buf_2
 * regulator
 * EN goes straight from the pin so that the bias starts with it.
 xreg VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
-+ T4 T3 T2 T1 T0 CMP regulator
++ T4 T3 T2 T1 T0 CMP LIMIT regulator
 .ends kilvane
