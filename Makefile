@@ -11,7 +11,7 @@ PACKAGES := tcl tcllib gnuplot-nox patch rsync
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all packages rtl test sim startup layout layout-plot crossings plots model-records signoff check lock clean
+.PHONY: all packages rtl test sim startup layout layout-plot crossings short-sweep plots model-records signoff check lock clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ layout-plot: layout
 # each block's shortest bench at the corner crossings, recorded in doc/crossings.rst
 crossings: packages rtl layout
 	tclsh scripts/crossings.tcl doc/crossings.rst
+
+# the short removed across one retry period at ff_hot, and with CLK stopped, recorded in
+# doc/short_sweep.rst
+short-sweep: packages rtl layout
+	tclsh scripts/short_sweep.tcl doc/short_sweep.rst
 
 # the fitted model's long records at every corner, recorded in doc/model_records.rst
 model-records: packages rtl layout

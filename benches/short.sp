@@ -1,115 +1,62 @@
-Kilvane output short and current limit
-.include $ROOT/circuits/regulator_core.sp
+Kilvane output short with the logic's retry
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuits/regulator.sp
+.include $ROOT/circuits/kilvane.sp
+.param removal=80.5u clock_cycles=200
+.csparam tstop={removal + 42u}
 
-* supplies and bench references
+* supplies; IBIAS has its own supply so VIN's current is the macro's alone
 vin VIN 0 {vdd}
-vddl VDDL 0 {vlogic}
-vref VREFS 0 1.27
-rref VREFS VREF 1k
 vbias VINB 0 {vdd}
+vddl VDDL 0 {vlogic}
 * The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
 bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
-* regulating state, trim at mid code
-vrun RUN 0 {vlogic}
-vmil MIL 0 {vlogic}
-vbyp SS_BYP 0 {vlogic}
-ven EN 0 {vlogic}
-vt4 T4 0 {vlogic}
-vzero ZERO 0 0
-xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP
-+ GATE GATE OUT OUT FB VREF FB OUT LIMIT regulator_core
+* reference through its buffer's output resistance
+vref VREFS 0 1.27
+rref VREFS VREF 1k
 
-* output capacitor and light load
+* 1 MHz clock and enable at 1 us, 5 ns edges through 100 Ohm
+* The clock runs to the end, because the retry counts its edges, unless clock_cycles
+* stops it after READY.
+vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u {clock_cycles})
+rclk CLKS CLK 100
+ven ENS 0 pwl(0 0 1u 0 1.005u {vlogic})
+ren ENS EN 100
+
+* macro
+xdut VIN VOUT 0 VREF IBIAS VDDL CLK EN READY CODE4 CODE3 CODE2 CODE1 CODE0 kilvane
+cready READY 0 10f
+ccode4 CODE4 0 10f
+ccode3 CODE3 0 10f
+ccode2 CODE2 0 10f
+ccode1 CODE1 0 10f
+ccode0 CODE0 0 10f
+
+* output capacitor and 10 uA load
+* The load fades out below 0.1 V, as a real one does.
 cout VOUT COUT 10n
 resr COUT 0 10m
-* The load fades out below 0.1 V, as a real one does, which keeps Newton's method away
-* from a negative VOUT at the cold corner.
 bload VOUT 0 i = 10u * tanh(v(VOUT) / 50m)
 
-* 0.1 Ohm short from 10 us to 60 us, 10 ns edges
-* HOLD keeps the short on for the operating point of the loop-gain runs.
-vshort SHORT 0 pwl(0 0 10u 0 10.01u 1 60u 1 60.01u 0)
-vhold HOLD 0 dc 0
-bshort VOUT 0 i = v(VOUT) * max(v(SHORT), v(HOLD)) / 0.1
+* 0.1 Ohm short from 30 us, 2.5 us after READY, to the removal, 10 ns edges
+vshort SHORT 0 pwl(0 0 30u 0 30.01u 1 {removal} 1 {removal + 10n} 0)
+bshort VOUT 0 i = v(VOUT) * v(SHORT) / 0.1
 
-* current injection at the pull device's gate, beside the limit's own probe source
-* The node is reached by its flattened name, because the core has no port for it.
-iinj 0 xdut.xlimit.PULL_GATE dc 0 ac 0
-
-* Start the operating point near regulation, because the wind-up detector's
-* high-gain node stops Newton's method at some crossings without it.
-.nodeset v(VOUT)=2.5 v(xdut.xbuf.WINDUP)=0
+* Start the comparator's latch in one state, as a real power-up leaves it.
+.ic v(xdut.xreg.xcore.q)=0 v(xdut.xreg.xcore.qb)={vdd}
 
 .control
-set num_threads=1
-save v(SHORT) v(VOUT) v(OUT) v(GATE) v(LIMIT) v(xdut.LAG) i(vin) @n.xdut.xpass.xpass.nsg13_hv_pmos[ids]
-+ v(xdut.xlimit.PULL_GATE) v(xdut.xlimit.COMPARE) v.xdut.xlimit.vprobe#branch
-+ @n.xdut.xlimit.xreference.nsg13_hv_pmos[ids] @n.xdut.xlimit.xpull.nsg13_hv_pmos[ids]
-+ @n.xdut.xlimit.xflag.nsg13_hv_pmos[ids] @n.xdut.xlimit.xrun_off.nsg13_hv_pmos[ids]
-
-* The run ends 30 us after the short is removed, long enough for the peak. CELL is the
-* limit's own current from VIN.
-echo "short: regulating, shorted at 10 us, released at 60 us"
-tran 5n 90u 0 100n
-let pass = @n.xdut.xpass.xpass.nsg13_hv_pmos[ids]
-let supply = -i(vin)
-let cell = abs(@n.xdut.xlimit.xreference.nsg13_hv_pmos[ids]) + abs(@n.xdut.xlimit.xpull.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xlimit.xflag.nsg13_hv_pmos[ids]) + abs(@n.xdut.xlimit.xrun_off.nsg13_hv_pmos[ids])
-linearize v(SHORT) v(VOUT) v(OUT) v(xdut.LAG) v(GATE) v(LIMIT) pass supply cell
-wrdata short.txt v(SHORT) v(VOUT) v(OUT) v(xdut.LAG) v(GATE) v(LIMIT) pass supply cell
-
-* hold the short for the loop gain
-echo "short: operating point, shorted"
-alter vhold dc = 1
-op
-let pass_op_ma = @n.xdut.xpass.xpass.nsg13_hv_pmos[ids] * 1e3
-let vout_op_v = v(VOUT)
-echo "pass_op_ma = $&pass_op_ma"
-echo "vout_short_v = $&vout_op_v"
-
-* The injections are switched with alter, because a reset would also undo the short.
-* The voltage run is found again through $curplot.
-
-* inject a voltage at the pull device's gate
-echo "short: limit loop, voltage"
-alter @v.xdut.xlimit.vprobe[acmag] = 1
-ac dec 20 100 1g
-let tv = -v(xdut.xlimit.COMPARE)/v(xdut.xlimit.PULL_GATE)
-set voltage_run = $curplot
-
-* inject a current at the pull device's gate
-echo "short: limit loop, current"
-alter @v.xdut.xlimit.vprobe[acmag] = 0
-alter iinj acmag = 1
-ac dec 20 100 1g
-let ti = i(v.xdut.xlimit.vprobe)/(1 - i(v.xdut.xlimit.vprobe))
-let tloop = ({$voltage_run}.tv*ti - 1)/({$voltage_run}.tv + ti + 2)
-wrdata short_loop.txt tloop
-
-* drop RUN, then EN, with the short held, and read the limit at the end of each run
-* Give the floating nodes of the stopped macro a path to ground, as the disabled bench
-* does, or the operating points with RUN or EN low do not converge at every corner.
-echo "short: RUN low, shorted"
 option rshunt=1e12
-alter iinj acmag = 0
-alter vrun dc = 0
-tran 10n 5u
-let cell = abs(@n.xdut.xlimit.xreference.nsg13_hv_pmos[ids]) + abs(@n.xdut.xlimit.xpull.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xlimit.xflag.nsg13_hv_pmos[ids]) + abs(@n.xdut.xlimit.xrun_off.nsg13_hv_pmos[ids])
-let limit_run_low_na = cell[length(cell) - 1] * 1e9
-let flag_run_low_v = v(LIMIT)[length(cell) - 1]
-echo "limit_run_low_na = $&limit_run_low_na"
-echo "flag_run_low_v = $&flag_run_low_v"
-
-echo "short: EN low, shorted"
-alter ven dc = 0
-tran 10n 5u
-let cell = abs(@n.xdut.xlimit.xreference.nsg13_hv_pmos[ids]) + abs(@n.xdut.xlimit.xpull.nsg13_hv_pmos[ids])
-+ + abs(@n.xdut.xlimit.xflag.nsg13_hv_pmos[ids]) + abs(@n.xdut.xlimit.xrun_off.nsg13_hv_pmos[ids])
-let limit_en_low_na = cell[length(cell) - 1] * 1e9
-let flag_en_low_v = v(LIMIT)[length(cell) - 1]
-echo "limit_en_low_na = $&limit_en_low_na"
-echo "flag_en_low_v = $&flag_en_low_v"
+set num_threads=1
+save v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT)
++ v(xdut.RUN) v(READY) v(CLK) i(vin) @n.xdut.xreg.xcore.xpass.xpass.nsg13_hv_pmos[ids]
++ @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids]
+tran 10n $&tstop 0 200n
+let ivin = -i(vin)
+let pass = @n.xdut.xreg.xcore.xpass.xpass.nsg13_hv_pmos[ids]
+let sink = @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids]
+linearize v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT) v(xdut.RUN) v(READY) v(CLK) ivin pass sink
+wrdata short.txt v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT) v(xdut.RUN) v(READY) v(CLK) ivin pass sink
 .endc
 .end

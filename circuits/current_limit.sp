@@ -1,30 +1,28 @@
 * Kilvane current limit
-.subckt current_limit VIN GND GATE SENSE LIMIT_H RUN_H RUNB_H VBN VBP
+.subckt current_limit VIN GND GATE SENSE COMPARE PULL_GATE LIMIT_H RUN_H RUNB_H VBN VBP
 
-* sense mirror, a hundredth of the buffer's sense diode
+* sense mirror, a seventieth of the buffer's sense diode
 * The long channel gives the ratio without a sub-minimum width. Against the diode's 1 um
-* it carries 1/11,500 (ff_hot) to 1/12,700 (ss_cold) of the pass current in a short.
-xmirror MIRROR SENSE GND GND sg13_hv_nmos w=1u l=10u ng=1
+* it carries 1/8,300 (ff_hot) to 1/9,100 (ss_cold) of the pass current in a short. The
+* limit sits near 17 mA, so that the pass device's excess over the sink's 10 mA stays
+* small when a short is removed before the logic's retry, with VOUT below 2.6 V.
+xmirror MIRROR SENSE GND GND sg13_hv_nmos w=1u l=7u ng=1
 
 * mirror cascode
 * Its gate on VBP holds the mirror's drain about 2 V below VIN, so that neither device
 * takes more than about 2 V while COMPARE sits at VIN below the limit.
 xcascode COMPARE VBP MIRROR GND sg13_hv_nmos w=2u l=1u ng=1
 
-* reference, one 2 uA unit, for a limit near 25 mA
+* reference, one 2 uA unit
 xreference COMPARE VBP VIN VIN sg13_hv_pmos w=4u l=2u ng=1
 
-* dominant pole of the limit loop, about 1.8 pF
+* dominant pole of the limit loop, about 2.8 pF
 * A smaller capacitor lets COMPARE overshoot after the current spike at the start of a
-* short, and the pass current then undershoots the limit (8% at tt with a fifth of it).
-xpole COMPARE VIN cap_cmim w=35u l=35u
+* short, and the pass current then undershoots the limit (3.8% at tt with 1.8 pF).
+xpole COMPARE VIN cap_cmim w=43u l=43u
 
 * held at VIN while RUN is low
 xrun_off COMPARE RUN_H VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
-
-* loop probe, 0 V
-* The short bench injects here, the one place where only the limit's own loop opens.
-vprobe PULL_GATE COMPARE dc 0
 
 * pull on the pass gate
 * At the limit the follower sinks about 1.2 mA from GATE (ff_hot), of which the sense

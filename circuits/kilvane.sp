@@ -5,12 +5,13 @@
 xin_clk CLK_L CLK VDDL GND sg13g2_buf_2
 xin_en EN_L EN VDDL GND sg13g2_buf_2
 xin_cmp CMP_L CMP VDDL GND sg13g2_buf_2
+xin_limit LIMIT_L LIMIT VDDL GND sg13g2_buf_2
 
 * calibration logic
 * Use one threshold and no undefined band, because a clock that passes through x
 * would give the Verilog two rising edges (0 to x, then x to 1).
-aadc [CLK_L EN_L CMP_L] [clk_d en_d cmp_d] kilvane_adc
-actrl [clk_d en_d cmp_d]
+aadc [CLK_L EN_L CMP_L LIMIT_L] [clk_d en_d cmp_d limit_d] kilvane_adc
+actrl [clk_d en_d cmp_d limit_d]
 + [run_d pre_mid_d pre_high_d mil_d strobe_d ss_byp_d ready_d t4_d t3_d t2_d t1_d t0_d]
 + kilvane_logic
 adac [run_d pre_mid_d pre_high_d mil_d strobe_d ss_byp_d ready_d t4_d t3_d t2_d t1_d t0_d]

@@ -1,6 +1,7 @@
 * Kilvane regulator core
 .subckt regulator_core VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
-+ T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS OUT OUT_FOLLOW FB VREF_SINK FB_SINK PULL LIMIT
++ T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS OUT OUT_FOLLOW FB VREF_SINK FB_SINK PULL
++ LIMIT_DRIVE LIMIT_PULL LIMIT
 
 * control level shifters
 xlsen VIN VDDL GND EN EN_H ENB_H level_up
@@ -45,7 +46,7 @@ xsink VIN GND VOUT FB_SINK VREF_SINK PULL RUN_H RUNB_H VBN VBP overshoot_sink
 * current limit and its flag
 * The pull acts on the pass device's side of the gate, so that a break of the main loop
 * at the gate leaves the limit's loop closed.
-xlimit VIN GND GATE_PASS SENSE LIMIT_H RUN_H RUNB_H VBN VBP current_limit
+xlimit VIN GND GATE_PASS SENSE LIMIT_DRIVE LIMIT_PULL LIMIT_H RUN_H RUNB_H VBN VBP current_limit
 xlslim VIN VDDL GND LIMIT_H LIMIT level_down
 
 * wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe

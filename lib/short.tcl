@@ -1,83 +1,95 @@
-# Output short and current-limit figures
+# Output-short figures
 source [file join [file dirname [info script]] transient.tcl]
-source [file join [file dirname [info script]] loopgain.tcl]
 
 namespace eval short {
     # vectors in the order the short deck writes them
-    variable names {short vout out lag gate limit pass supply cell}
+    variable names {short vout out lag gate limit run ready clk ivin pass sink}
+}
+
+# find the times at which values cross level in one direction within a window
+proc short::crossings {times values level direction from to} {
+    set found {}
+    set previous {}
+    foreach time $times value $values {
+        if {$previous ne "" && $time > $from && $time <= $to} {
+            if {($direction eq "rise" && $previous < $level && $value >= $level)
+                    || ($direction eq "fall" && $previous >= $level && $value < $level)} {
+                lappend found $time
+            }
+        }
+        set previous $value
+    }
+    return $found
+}
+
+# time that values spend above level within a window
+proc short::time_above {times values level from to} {
+    set total 0.0
+    set previous_time {}
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to && $previous_value >= $level} {
+            set total [expr {$total + min($time, $to) - max($previous_time, $from)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return $total
 }
 
 # measure the short's waveforms
-# The short lasts while its control is above one half. The limit is the mean pass current
-# over the last 5 us of the short. The pass current first rises above the limit, because
-# the short couples OUT and the pass gate down faster than the limit acts. Ringing is the
-# largest rebound after that peak: the rise of the pass current above the lowest value it
-# has reached since the peak, so a monotonic settling reads zero and an undershoot reads
-# its recovery. The settling time counts from the short to the last moment outside 1% of
-# the limit. The flag's time counts from the short to LIMIT rising through half of its
-# level at the removal.
+# The short lasts while its control is above one half, and the logic levels are read at
+# half of VDDL, taken from the clock's highest value. The limit is the mean pass current
+# over one microsecond that ends 0.1 us before RUN first falls in the short, or before the
+# removal when RUN never falls, so that the pass device's turn-off is left out. A shorter
+# overload is read from its start. The settled level is the mean over the last 2 us, and
+# the recovery counts from the removal to the last moment outside 1% of it. READY's time
+# counts from the removal to its last rise, and is zero when READY stays high.
 proc short::figures {columns} {
     set times [dict get $columns time]
     set end [lindex $times end]
     set control [dict get $columns short]
-    set pass [dict get $columns pass]
-    set limit [dict get $columns limit]
     set t_short [transient::cross $times $control 0.5 rise]
     set t_removal [transient::cross $times $control 0.5 fall $t_short]
-    if {$t_removal - $t_short < 49.99e-6} { error "the short must last at least 50 us" }
-    if {$end - $t_removal < 10e-6} { error "the run must go on at least 10 us after the removal" }
+    if {$end - $t_removal < 20e-6} { error "the run must go on at least 20 us after the removal" }
+    set vlogic [transient::extreme $times [dict get $columns clk] 0.0 $end max]
+    if {$vlogic < 0.5} { error "the clock never rose" }
+    set half [expr {0.5 * $vlogic}]
 
-    # find the limit, the peak before it and the ringing after it
-    set i_limit [transient::mean $times $pass [expr {$t_removal - 5e-6}] $t_removal]
-    if {$i_limit <= 0.0} { error "the pass current in the short is $i_limit, not positive" }
-    set band [expr {0.01 * $i_limit}]
-    set t_peak {}
-    set peak {}
-    foreach time $times value $pass {
-        if {$time < $t_short || $time > $t_removal} continue
-        if {$peak eq "" || $value > $peak} {
-            set peak $value
-            set t_peak $time
-        }
+    # find the retries and the limit before the first
+    set run [dict get $columns run]
+    set falls [short::crossings $times $run $half fall $t_short $t_removal]
+    set pass [dict get $columns pass]
+    if {[llength $falls]} {
+        set t_limit [lindex $falls 0]
+    } else {
+        set t_limit $t_removal
     }
-    set lowest {}
-    set rebound 0.0
-    foreach time $times value $pass {
-        if {$time < $t_peak || $time > $t_removal} continue
-        if {$lowest eq "" || $value < $lowest} { set lowest $value }
-        set rebound [expr {max($rebound, $value - $lowest)}]
-    }
-    set t_settled [transient::settled $times $pass $i_limit $band $t_short $t_removal]
+    set from [expr {max($t_short, $t_limit - 1.1e-6)}]
+    set to [expr {$t_limit - 0.1e-6}]
+    if {$to - $from < 0.5e-6} { error "RUN fell within 0.6 us of the short" }
+    set i_limit [transient::mean $times $pass $from $to]
 
-    # read the flag before the short and at its removal
-    set flag_idle [transient::mean $times $limit [expr {$t_short - 2e-6}] $t_short]
-    set flag_short [transient::at $times $limit $t_removal]
-    set t_flag [transient::cross $times $limit [expr {0.5 * $flag_short}] rise $t_short]
+    # read the recovery
+    set vout [dict get $columns vout]
+    set final [transient::mean $times $vout [expr {$end - 2e-6}] $end]
+    set t_settled [transient::settled $times $vout $final [expr {0.01 * $final}] $t_removal $end]
+    set ready [dict get $columns ready]
+    if {[lindex $ready end] < $half} { error "READY is low at the end of the run" }
+    set ready_rises [short::crossings $times $ready $half rise $t_removal $end]
+    set t_ready [expr {[llength $ready_rises] ? [lindex $ready_rises end] : $t_removal}]
 
     return [dict create \
         i_limit_ma [expr {1e3 * $i_limit}] \
-        pass_peak_ma [expr {1e3 * $peak}] \
-        t_pass_peak_us [expr {1e6 * ($t_peak - $t_short)}] \
-        limit_ring_pct [expr {100.0 * $rebound / $i_limit}] \
-        t_limit_settle_us [expr {1e6 * ($t_settled - $t_short)}] \
-        vin_short_ma [expr {1e3 * [transient::mean $times [dict get $columns supply] $t_short $t_removal]}] \
-        vout_before_v [transient::mean $times [dict get $columns vout] [expr {$t_short - 2e-6}] $t_short] \
+        pass_peak_ma [expr {1e3 * [transient::extreme $times $pass $t_short $t_removal max]}] \
+        i_short_avg_ma [expr {1e3 * [transient::mean $times [dict get $columns ivin] $t_short $t_removal]}] \
+        retries [llength $falls] \
+        ready_short_us [expr {1e6 * [short::time_above $times $ready $half [expr {$t_short + 2e-6}] $t_removal]}] \
+        vout_before_v [transient::mean $times $vout [expr {$t_short - 2.1e-6}] [expr {$t_short - 0.1e-6}]] \
         out_removal_v [transient::at $times [dict get $columns out] $t_removal] \
         lag_removal_v [transient::at $times [dict get $columns lag] $t_removal] \
-        gate_removal_v [transient::at $times [dict get $columns gate] $t_removal] \
-        vout_peak_v [transient::extreme $times [dict get $columns vout] $t_removal $end max] \
-        flag_idle_v $flag_idle \
-        limit_idle_na [expr {1e9 * [transient::mean $times [dict get $columns cell] [expr {$t_short - 2e-6}] $t_short]}] \
-        flag_short_v $flag_short \
-        t_flag_us [expr {1e6 * ($t_flag - $t_short)}]]
-}
-
-# margins of the limit's loop, broken at the pull device's gate
-proc short::loop {rows} {
-    set result [loopgain::margins $rows]
-    return [dict create \
-        limit_pm_deg [dict get $result pm_deg] \
-        limit_ugf_hz [dict get $result ugf_hz] \
-        limit_gain_lf_db [dict get $result gain_lf_db] \
-        limit_crossings [dict get $result crossings]]
+        vout_peak_v [transient::extreme $times $vout $t_removal $end max] \
+        sink_peak_ma [expr {1e3 * [transient::extreme $times [dict get $columns sink] $t_removal $end max]}] \
+        t_recover_us [expr {1e6 * ($t_settled - $t_removal)}] \
+        t_ready_us [expr {1e6 * ($t_ready - $t_removal)}] \
+        vout_final_v $final]
 }

@@ -1,90 +1,109 @@
-# Output short figure tests
+# Output-short figure tests
 source [file join [file dirname [info script]] .. lib short.tcl]
 
-# build a short from 10 us to 60 us, a run to 90 us in 10 ns steps
-# The pass current jumps to peak at the short, falls to limit with tau and, when dip is
-# given, undershoots by dip and recovers with the same tau. VOUT rises to 2.7 V after the
-# removal. LIMIT is high from 1 us after the short, and it, OUT and the lag node return
-# 1 us after the removal. The supply carries 1 mA more than the pass device while shorted,
-# and the limit's own current rises from 10 nA to 1 mA 0.5 us into the short.
-proc short_wave {peak limit tau {dip 0.0}} {
+# build a run to 100 us in 20 ns steps with a short from 20 us to 60 us
+# RUN is low from 25 to 42 us and from 52 to 69 us, so the logic retries twice. The pass
+# current jumps to 30 mA at the short and decays to 24 mA with a 0.5 us time constant, is
+# 24 mA while RUN is high in the second attempt and nothing while RUN is low, and VIN
+# carries 0.5 mA more while shorted. READY is low from 25 us to 75 us. VOUT ramps from 0 to
+# 2.55 V over 5 us after the removal and decays to 2.5 V with a 4 us time constant; when a
+# second bump is given, a second peak of that height follows at 80 us. The sink carries a
+# 3 mA triangle around 66 us.
+proc short_wave {args} {
+    set options [dict merge {retries 1 bump 0.0 first 2.55 stop 0 ready_end 1.2} $args]
     set columns [dict create]
     foreach name [concat time $short::names] { dict set columns $name {} }
-    for {set index 0} {$index <= 9000} {incr index} {
-        set time [expr {$index * 10e-9}]
-        set shorted [expr {$time >= 10e-6 && $time < 60e-6 ? 1.0 : 0.0}]
-        set pass 35e-6
+    for {set index 0} {$index <= 5000} {incr index} {
+        set time [expr {$index * 20e-9}]
+        set us [expr {$time * 1e6}]
+        set shorted [expr {$us >= 20.0 && $us < 60.0}]
+        set clock [expr {[dict get $options stop] && $us > 30.0 ? 0.0 : (fmod($us, 1.0) >= 0.5 ? 1.2 : 0.0)}]
+        set run_low [expr {[dict get $options retries] && (($us >= 25.0 && $us < 42.0) || ($us >= 52.0 && $us < 69.0))}]
+        set pass 10e-6
+        if {$shorted} {
+            if {$run_low} {
+                set pass 0.0
+            } elseif {$us < 42.0} {
+                set pass [expr {24e-3 + 6e-3 * exp(-($us - 20.0) / 0.5)}]
+            } else {
+                set pass 24e-3
+            }
+        }
         set vout 2.5
         if {$shorted} {
-            set since [expr {$time - 10e-6}]
-            if {$dip == 0.0} {
-                set pass [expr {$limit + ($peak - $limit) * exp(-$since / $tau)}]
-            } elseif {$since < 1e-6} {
-                set pass [expr {$peak - ($peak - $limit + $dip) * $since / 1e-6}]
-            } else {
-                set pass [expr {$limit - $dip * exp(-($since - 1e-6) / $tau)}]
-            }
             set vout 0.0
-        } elseif {$time >= 60e-6} {
-            set vout [expr {min(2.7, 2.7 * ($time - 60e-6) / 2e-6)}]
+        } elseif {$us >= 60.0 && $us < 65.0} {
+            set vout [expr {[dict get $options first] * ($us - 60.0) / 5.0}]
+        } elseif {$us >= 65.0} {
+            set vout [expr {2.5 + ([dict get $options first] - 2.5) * exp(-($us - 65.0) / 4.0)}]
+            set bump [dict get $options bump]
+            if {$bump > 0.0} {
+                set vout [expr {$vout + max(0.0, ($bump - 2.5) * (1.0 - abs($us - 80.0)))}]
+            }
         }
+        set ready [expr {$us >= 10.0 && !($us >= 25.0 && $us < 75.0) ? 1.2 : 0.0}]
+        if {$us > 99.0} { set ready [dict get $options ready_end] }
         dict lappend columns time $time
-        dict lappend columns short $shorted
+        dict lappend columns short [expr {double($shorted)}]
         dict lappend columns vout $vout
-        set wound [expr {$time >= 10e-6 && $time < 61e-6}]
-        dict lappend columns out [expr {$wound ? 0.05 : 2.0}]
-        dict lappend columns lag [expr {$wound ? 0.1 : 2.1}]
+        dict lappend columns out [expr {$us >= 20.0 && $us < 61.0 ? 0.8 : 2.0}]
+        dict lappend columns lag [expr {$us >= 20.0 && $us < 61.0 ? 1.3 : 2.2}]
         dict lappend columns gate 2.3
-        dict lappend columns limit [expr {$time >= 11e-6 && $time < 61e-6 ? 1.2 : 0.0}]
+        dict lappend columns limit [expr {$shorted && !$run_low ? 1.2 : 0.0}]
+        dict lappend columns run [expr {$run_low ? 0.0 : 1.2}]
+        dict lappend columns ready $ready
+        dict lappend columns clk $clock
+        dict lappend columns ivin [expr {$pass + ($shorted ? 0.5e-3 : 0.0)}]
         dict lappend columns pass $pass
-        dict lappend columns supply [expr {$pass + 1e-3 * $shorted}]
-        dict lappend columns cell [expr {$time >= 10.5e-6 && $time < 61e-6 ? 1e-3 : 10e-9}]
+        dict lappend columns sink [expr {max(0.0, 3e-3 * (1.0 - abs($us - 66.0)))}]
     }
     return $columns
 }
 
-harness::check "limit, peak, settling and flag of a known short" {
-    set result [short::figures [short_wave 40e-3 25e-3 1e-6]]
-    harness::near [dict get $result i_limit_ma] 25.0 0.02 "limit"
-    harness::near [dict get $result pass_peak_ma] 40.0 0.01 "peak"
-    harness::near [dict get $result limit_ring_pct] 0.0 1e-9 "ringing"
-    # 15 mA decays to 1% of 25 mA after tau ln 60
-    harness::near [dict get $result t_limit_settle_us] [expr {log(60.0)}] 0.1 "settling"
-    harness::near [dict get $result vin_short_ma] 26.3 0.02 "supply in the short"
-    harness::near [dict get $result out_removal_v] 0.05 1e-6 "OUT at the removal"
-    harness::near [dict get $result lag_removal_v] 0.1 1e-6 "lag node at the removal"
-    harness::near [dict get $result vout_peak_v] 2.7 1e-6 "peak after the removal"
-    harness::near [dict get $result flag_idle_v] 0.0 1e-9 "flag before"
-    harness::near [dict get $result flag_short_v] 1.2 1e-9 "flag in the short"
-    harness::near [dict get $result t_flag_us] 1.0 0.02 "flag time"
-    harness::near [dict get $result limit_idle_na] 10.0 1e-6 "idle current"
+harness::check "limit, average, retries and recovery of a known short" {
+    set result [short::figures [short_wave]]
+    # the first attempt's last microsecond before RUN falls at 25 us
+    harness::near [dict get $result i_limit_ma] 24.0 0.01 "limit"
+    harness::near [dict get $result pass_peak_ma] 30.0 0.01 "peak in the short"
+    # (24 x 5 + 6 x 0.5 + 24 x 10 + 0.5 x 40) mA us over 40 us
+    harness::near [dict get $result i_short_avg_ma] 9.575 0.02 "average supply"
+    harness::near [dict get $result retries] 2 0 "retries"
+    harness::near [dict get $result ready_short_us] 3.0 0.05 "READY high in the short"
+    harness::near [dict get $result out_removal_v] 0.8 1e-6 "OUT at the removal"
+    harness::near [dict get $result lag_removal_v] 1.3 1e-6 "lag node at the removal"
+    harness::near [dict get $result vout_peak_v] 2.55 1e-6 "peak after the removal"
+    harness::near [dict get $result sink_peak_ma] 3.0 1e-6 "sink"
+    # 50 mV decays to 25 mV after 4 ln 2 us, 5 us after the removal
+    harness::near [dict get $result t_recover_us] [expr {5.0 + 4.0 * log(2.0)}] 0.05 "recovery"
+    harness::near [dict get $result t_ready_us] 15.0 0.05 "READY after the removal"
+    harness::near [dict get $result vout_before_v] 2.5 1e-9 "output before"
 }
 
-harness::check "an undershoot reads as its recovery" {
-    set result [short::figures [short_wave 40e-3 25e-3 1e-6 2e-3]]
-    harness::near [dict get $result limit_ring_pct] 8.0 0.05 "ringing"
+harness::check "the peak is the higher of two bumps in either order" {
+    set later [short::figures [short_wave bump 2.58]]
+    harness::near [dict get $later vout_peak_v] 2.5812 1e-3 "later bump higher, on the first's tail"
+    set earlier [short::figures [short_wave first 2.58 bump 2.53]]
+    harness::near [dict get $earlier vout_peak_v] 2.58 1e-6 "earlier bump higher"
 }
 
-harness::check "a short under 50 us fails" {
-    set columns [short_wave 40e-3 25e-3 1e-6]
-    set control {}
-    foreach time [dict get $columns time] value [dict get $columns short] {
-        lappend control [expr {$time >= 55e-6 ? 0.0 : $value}]
+harness::check "without a retry the limit is read at the end of the short" {
+    set result [short::figures [short_wave retries 0 stop 1]]
+    harness::near [dict get $result i_limit_ma] 24.0 0.01 "limit"
+    harness::near [dict get $result retries] 0 0 "retries"
+}
+
+harness::check "a run that ends soon after the removal fails" {
+    set columns [short_wave]
+    foreach name [dict keys $columns] {
+        dict set columns $name [lrange [dict get $columns $name] 0 3500]
     }
-    dict set columns short $control
-    harness::fails {short::figures $columns} "*at least 50 us*"
+    harness::fails {short::figures $columns} "*at least 20 us*"
 }
 
-harness::check "the loop's margin comes from the shared reader" {
-    set rows {}
-    for {set index 0} {$index <= 140} {incr index} {
-        set frequency [expr {10.0 ** (2.0 + $index / 20.0)}]
-        set x [expr {$frequency / 1e3}]
-        set norm [expr {1.0 + $x * $x}]
-        lappend rows [list $frequency [expr {1000.0 / $norm}] [expr {-1000.0 * $x / $norm}]]
-    }
-    set result [short::loop $rows]
-    harness::near [dict get $result limit_pm_deg] 90.0 0.5 "margin"
-    harness::near [expr {[dict get $result limit_ugf_hz] / 1e6}] 1.0 0.02 "crossover"
-    harness::near [dict get $result limit_crossings] 1 0 "crossings"
+harness::check "READY low at the end fails" {
+    harness::fails {short::figures [short_wave ready_end 0.0]} "*READY is low*"
+}
+
+harness::check "a missing table fails" {
+    harness::fails {transient::read_table /nonexistent/short.txt $short::names} "*"
 }
