@@ -76,7 +76,8 @@ Pins
    * - CLK
      - input
      - VDDL
-     - 1 MHz calibration clock. It may stop once READY is asserted.
+     - 1 MHz calibration clock. It may stop once READY is asserted, but the retry after
+       a short needs it (see Current limit and short).
    * - EN
      - input
      - VDDL
@@ -163,8 +164,9 @@ INN, and READY is asserted 12 cycles later. Through the soft start the lag node 
 OUT's light-load level, which a replica of the pass device and the follower sets, so that
 the ramp ends within a few millivolts of the regulated output at every corner. The pass
 device carries up to 12 mA at tt, and up to 15.5 mA at ss_cold, in the 2 us after the
-release while it charges the output. In the regulating state the comparator's clock
-is stopped and no switch toggles, so CLK may stop.
+release while it charges the output, below the current limit. In the regulating state
+the comparator's clock is stopped and no switch toggles, so CLK may stop, but the logic
+then cannot retry after a short.
 
 .. list-table:: Start-up sequence, in rising edges of CLK after EN is asserted
    :header-rows: 1
@@ -236,6 +238,70 @@ If the error amplifier's offset were beyond the trim's reach and the loop aimed 
 sink's set point, the sink would carry the difference. With 10 mA of load in that state
 the sink and its pull have no phase margin (the sink bench, state 4), so the output can
 ring. The calibration's reach (``trim_range``) keeps the macro out of that state.
+
+Current limit and short
+-----------------------
+
+A current limit holds the pass device at about 17 mA when the output is overloaded or
+shorted, and the logic then retries. A mirror of the pass device's sense copy is compared
+with one 2 uA bias unit. Above the limit a PMOS pulls the pass gate towards VIN, and the
+flag LIMIT goes to the logic through a level shifter. Below the limit the circuit draws
+only a load-proportional current of nanoamperes at light load, and it is off with RUN
+low.
+
+.. list-table:: Current limit, VOUT shorted through 0.1 Ohm while regulating at 10 uA
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Pass current at the limit, RUN held high
+     - 17.2
+     - 18.1
+     - 16.7
+     - mA
+   * - Pass current at the start of a short, for about 0.3 us
+     - 47
+     - 42
+     - 22
+     - mA
+   * - Input current averaged over a 50 us short, with the retries
+     - 6.2
+     - 7.1
+     - 7.9
+     - mA
+   * - Output within 1% after the short is removed at 80.5 us
+     - 6.8
+     - 7.4
+     - 17.9
+     - us
+
+Once LIMIT has been sampled high at two consecutive rising edges of CLK while READY is
+high, or at four during a soft start, the logic retries. RUN, SS_BYP, READY and MIL fall,
+the pass gate is held at VIN and the soft start is discharged, while the trim code is kept.
+After 16 cycles the release runs exactly as after calibration, and READY follows 12 cycles
+after RUN. While the short lasts this repeats every 27 cycles at tt and every 35 at
+ff_hot, with RUN high for 10 and 18 of them. At the limit the pass device dissipates
+about 63 mW at 3.6 V, and about 28 mW averaged over a retry period at ff_hot. The macro
+has no thermal shutdown. LIMIT is
+ignored while RUN is low, and a pulse sampled at only one edge starts no retry.
+
+READY falls three to four cycles after LIMIT rises, which is 1 us after a short at tt and
+3.8 us at ff_hot. At ff_hot the pass current in a retry reaches
+the limit only after the soft start, because OUT moves down slowly through the lag branch,
+so READY can rise for about 3 us in each retry period before LIMIT drops it again. Use
+READY with that in mind if your system treats it as a power-good signal.
+
+The retry counts clock edges, so keep CLK running if the output must recover from a short
+by itself. With CLK stopped after READY, a short holds the pass device at the limit for as
+long as it lasts (18.9 mA from VIN at tt), and when the short is removed VOUT peaks at
+2.624 V before the loop recovers.
+
+The figures are from the ``limit`` and ``short`` benches (``signoff sim``, commit 02fd358,
+the OTA and trim DAC extracted). ``doc/short_sweep.rst`` gives the short removed at
+instants across one retry period at ff_hot.
 
 Electrical characteristics
 --------------------------

@@ -592,6 +592,70 @@ level, is 25.2 us at tt, 19.7 at ff_hot and 25.9 at ss_cold. The lag branch's do
 sets it: after the step OUT falls about 0.45 V while Cp keeps its charge, and the error
 that this leaves decays with Rp Cp.
 
+Current limit and retry
+-----------------------
+
+The limit compares a mirror of the buffer's sense diode with one 2 uA bias unit. The
+mirror is drawn with a 7 um channel against the diode's 1 um, so it carries about a
+seventieth of the sense current, and it meets the reference at 17.2 mA of pass current at
+tt, 18.1 mA at ss_cold and 16.7 mA at ff_hot (``limit`` bench, commit 02fd358). A cascode
+with its gate on VBP keeps both mirror devices near 2 V while the comparison node sits at
+VIN below the limit. Above the limit a 160 um PMOS pulls the pass gate up. In a short the
+follower sinks about 1.2 mA from the gate at ff_hot, less the sense current fed back, so
+the pull must source up to about 0.9 mA. The pull acts on the pass device's side of the
+gate, so that a break of the main loop at the gate leaves the limit's loop closed.
+
+The limit's loop was judged where only it opens, at the pull device's gate, which the core
+brings out as the port pair LIMIT_DRIVE and LIMIT_PULL. The ``limit`` bench holds the
+short for the operating point and injects a voltage and a current there, as the stability
+bench does at the main loop's breaks. A 2.8 pF capacitor from the comparison node to VIN
+makes the dominant pole. The margin is 83.9 degrees at tt, 86.7 at ss_cold and 81.6 at
+ff_hot, with the crossover between 0.9 and 3.3 MHz, and the pass current settles without
+ringing (largest rebound 0.54% of the limit, at tt).
+
+The logic retries as the datasheet describes. With the limit at 17 mA the input current
+averages 6.2 mA at tt, 7.1 mA at ss_cold and 7.9 mA at ff_hot over a 50 us short, and the
+output is within 1% 6.8 to 17.9 us after the short is removed at 80.5 us (``short``
+bench, commit 02fd358). The soft start's charging peaks at 13.9 mA at ss_cold
+(``startup``), 4.2 mA below the limit there. ``doc/short_sweep.rst`` (``make
+short-sweep``) removes the short at five instants across one retry period at ff_hot and
+runs the short with CLK stopped after READY. It runs outside CI, because each run clocks
+the logic for its whole length and costs 150 to 230 CPU-seconds.
+
+Peak after a short removed within the qualifying cycles
+--------------------------------------------------------
+
+With the first limit, near 25 mA, a short removed at ff_hot while LIMIT was high but
+before the logic's retry left the pass device at the limit with OUT wound down to 1.37 V,
+and VOUT peaked at 2.622 V (removal at 37 us) and 2.624 V (removal during the retry's own
+qualifying cycles), with the sink at 11.2 mA. The limit is now near 17 mA, so the pass
+device's excess over what the sink carries is about a third of what it was. The same
+instants now peak at 2.503 V, because the logic's retry still follows the removal. The
+worst case found is an overload that ends before the logic retries: 2.577 V after 1 us,
+and 2.595 to 2.598 V after 3 to 5.5 us, with OUT at 1.5 to 1.8 V and the sink at 7 to
+8 mA. That leaves 2 mV below the 2.6 V row with no mismatch sampled, so the row is
+met only narrowly. The limit keeps 4.2 mA above the soft start's charging at ss_cold,
+which sets how low it can go. A pull that stops OUT winding down while the limit acts
+would take more of it.
+
+The lower limit first undershot after the short's first spike, by 3.8% at tt, because the
+pass current then falls from 47 mA to a limit that is a smaller part of it, and the
+comparison node overshoots. The pole capacitor went from 1.8 to 2.8 pF, which leaves a
+largest rebound of 0.54% and 6 us to settle within 1% at tt.
+
+Clock and the retry
+-------------------
+
+The retry counts CLK edges, and the datasheet lets CLK stop after READY, as the start-up
+bench does to keep its cost down. With CLK stopped, a 50 us short at tt holds the pass
+device at the limit without a retry (18.9 mA from VIN) and VOUT peaks at 2.624 V on
+removal, with the lag node still wound down (``short`` bench with ``clock_cycles=32``).
+Requiring CLK whenever RUN is high would make every bench run the clock to its end. A
+start-up run at tt with the clock running to 115 us took 200 CPU-seconds against 95 with
+it stopped after 32 cycles (ngspice alone on the tt deck of commit 56d5533), and the start-up bench runs 43 times in CI, which would take
+CI past its 200 CPU-minute budget. Neither a recovery that works without CLK nor a cheaper
+start-up bench has been designed yet, so this stays open in ``signoff/pending``.
+
 Stress on the wind-up detector
 ------------------------------
 

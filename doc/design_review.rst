@@ -268,8 +268,9 @@ a row names the ``make check`` run.
      - VOUT shorted through 0.1 Ohm draws 113 mA at ff_hot, bounded only by the sense
        current fed into GATE.
      - serious
-     - A designed current limit with a retry in the logic (D1).
-     - Open: the current limit and the short bench are not built.
+     - A designed current limit near 17 mA, with a retry in the logic (D1).
+     - ``limit`` and ``short`` at every corner: 16.7 to 18.1 mA, 6.2 to 7.9 mA averaged
+       over a 50 us short (commit 02fd358). Met.
    * - E3
      - ff_hot, 10 mA to 10 uA with a 100 ns edge: 2.695 V peak and 72.5 us to 1%,
        because the pass device cannot sink.
@@ -304,7 +305,8 @@ a row names the ``make check`` run.
        the pass device still carries the limit, and VOUT would rise to about 3.5 V.
      - serious
      - The limit's flag reaches the logic, which drops RUN, waits and reruns the release.
-     - Open: the current limit is not built.
+     - ``short`` at every corner: peak 2.503 V at most after the removal, within 1% after
+       17.9 us at most (commit 02fd358). Met while CLK runs (H4).
    * - D2
      - ff_hot, 100 ns edge: a trip 30 to 60 mV above 2.5 V plus 100 ns at 1 V/us gives
        2.63 to 2.66 V before the regulated error is added.
@@ -331,7 +333,8 @@ a row names the ``make check`` run.
      - Cascode the limit's mirror; check the sink's detector the same way.
      - The sink's detector: ``stress`` at ff_hot covers it, and its conducting devices
        have at most 1.79 V from drain to source (the tail source) at 10 uA, since DETECT
-       rests near ground. The limit: open.
+       rests near ground. The limit's mirror and cascode sit near 2 V each at ff_hot,
+       and ``stress`` stays at 3.17 V at 10 uA with the limit in. Met.
 
 Review of the sink's landing and of the proportional sink
 ---------------------------------------------------------
@@ -405,3 +408,21 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
        gate on VIN where OUT reaches its light-load level. OUT peaks at 2.77 V at ff_hot
        (3.05 V without the stop).
      - ``release`` prints ``out_peak_v`` and ``lag_peak_v``.
+   * - H4
+     - CLK stopped after READY, then a short: the retry counts clock edges, so the pass
+       device stays at the limit for as long as the short lasts.
+     - serious
+     - Open. The datasheet says that the retry needs CLK, and the short bench runs the
+       case: 18.9 mA from VIN and a 2.624 V peak on removal at tt. Requiring CLK would
+       double the start-up bench's cost (design notes, Clock and the retry).
+     - ``make short-sweep``; listed in ``signoff/pending``.
+   * - H5
+     - ff_hot: a short removed within the qualifying cycles or the soft start, or an
+       overload shorter than the qualification, leaves the pass device at the limit with
+       OUT wound down.
+     - serious
+     - The limit lowered to about 17 mA, so the sink and its pull hold the excess; LIMIT
+       counts whenever RUN is high, over four cycles in the soft start.
+     - ``make short-sweep`` at ff_hot: highest peak 2.598 V, for a 3 us overload that
+       ends before LIMIT rises. Met by 2 mV, without mismatch. Outside CI for its cost;
+       listed in ``signoff/pending``.

@@ -1,7 +1,7 @@
 # Short removed across one retry period
 # usage: tclsh scripts/short_sweep.tcl ?OUTPUT?
 # Writes the table OUTPUT (default doc/short_sweep.rst) from signoff sim runs of the short
-# bench: at ff_hot with the short removed at five instants, and at tt with CLK stopped
+# bench: at ff_hot with the short removed at eight instants, and at tt with CLK stopped
 # after READY. The runs' output is kept in build/short_sweep. A run that fails leaves its
 # message in the table.
 
@@ -14,11 +14,14 @@ set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : "doc/short_sweep.rst"
 # which asserts LIMIT 3.8 us after the short, drops RUN at 37.5 us, raises it again at
 # 54.5 us and READY at 66.5 us, and asserts LIMIT again at 69.5 us.
 set removals {
-    {"overload of 1 us"                          31e-6}
-    {"within the qualifying cycles, regulating"  36.5e-6}
-    {"in the retry's wait"                       45e-6}
-    {"in the retry's soft start"                 60e-6}
-    {"within the qualifying cycles, after READY" 71.5e-6}
+    {"overload of 1 us"                                31e-6}
+    {"overload of 3 us"                                33e-6}
+    {"within the qualifying cycles, LIMIT not yet synchronised" 34.5e-6}
+    {"within the qualifying cycles, one sample counted" 35.5e-6}
+    {"within the qualifying cycles, retry already due" 36.5e-6}
+    {"in the retry's wait"                             45e-6}
+    {"in the retry's soft start"                       60e-6}
+    {"within the qualifying cycles, after READY"       71.5e-6}
 }
 set figures {vout_peak_v t_recover_us i_short_avg_ma retries sink_peak_ma out_removal_v lag_removal_v}
 
