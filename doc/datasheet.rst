@@ -26,8 +26,9 @@ Block diagram
    │                             └─[comparator] against VREF ─[level_down]─► CMP
    └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
          FB, VREF ─[overshoot_sink]─ proportional NMOS from VOUT to GND, and a pull on OUT
+         SENSE ─[current_limit]─ pull on GATE above 17 mA ─[level_down]─► LIMIT
 
-  EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
+  EN, CLK, CMP, LIMIT ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                               └─► READY, CODE[4:0]
 
 The error amplifier is a folded-cascode OTA with a PMOS input pair. Its offset is trimmed
@@ -321,15 +322,17 @@ the model row, which compares the model with the transistors.
 Calibration logic
 -----------------
 
-The sequencer and offset search (``rtl/kilvane_ctrl.sv``) has 27 flip-flops and places as
-143 cells of sg13g2_stdcell in the stock OpenROAD flow. In the same run the routed block
-had no routing, antenna or electrical violation, and its worst slack at the slow and fast
-corners with a 5% derate was 0.124 ns (hold at the fast corner). The worst setup slack was
-398.7 ns at the slow corner, against the 1000 ns clock. The strobe's AND gate is timed as a
-gating check, so ``strobe_gate`` settles while CLK is low. The self-checking testbench ran
-151 calibrations, with offsets across and beyond the trim range, EN dropped at every step
-and the clock stopped high and low, with no failure, and the reset test found no unknown
-output after reset.
+The sequencer, offset search and retry (``rtl/kilvane_ctrl.sv``) have 36 flip-flops and
+place as 194 cells of sg13g2_stdcell in the stock OpenROAD flow (``flow/run.tcl`` on
+commit 1cf45c5). The routed block had no routing, antenna or electrical violation, and its
+worst slack at the slow and fast corners with a 5% derate was 0.118 ns (hold at the fast
+corner). The worst setup slack was 398.7 ns at the slow corner, against the 1000 ns clock.
+The strobe's AND gate is timed as a gating check, so ``strobe_gate`` settles while CLK is
+low. LIMIT is synchronised in two flip-flops and has the same port budget as CMP. The
+self-checking testbench ran 166 calibrations, with offsets across and beyond the trim
+range, EN dropped at every step, the clock stopped high and low, and LIMIT held, pulsed
+and released in every phase of the retry, with no failure. The reset test found no
+unknown output after reset, with LIMIT unknown or high.
 
 Typical curves
 --------------

@@ -617,7 +617,11 @@ The logic retries as the datasheet describes. With the limit at 17 mA the input 
 averages 6.2 mA at tt, 7.1 mA at ss_cold and 7.9 mA at ff_hot over a 50 us short, and the
 output is within 1% 6.8 to 17.9 us after the short is removed at 80.5 us (``short``
 bench, commit 02fd358). The soft start's charging peaks at 13.9 mA at ss_cold
-(``startup``), 4.2 mA below the limit there. ``doc/short_sweep.rst`` (``make
+(``startup``) and at up to 15.5 mA over the ss_cold samples, against a limit of 18.1 mA
+there. The limit's own spread over 20 mismatch samples was about 5% (one sigma) in an
+operating-point probe of the first limit, so the two meet only in the far tails. Where
+they meet, the limit clips the soft start for less than the four cycles that start a
+retry, which only slows the ramp. ``doc/short_sweep.rst`` (``make
 short-sweep``) removes the short at five instants across one retry period at ff_hot and
 runs the short with CLK stopped after READY. It runs outside CI, because each run clocks
 the logic for its whole length and costs 150 to 230 CPU-seconds.

@@ -58,6 +58,16 @@ set lines {
         "at most 100 (project)"
     {phase_valley phase_valley_cold_high_supply} "Phase valley" "least distance from -180 degrees above unity loop gain, corners and 3.6 V at -40 C" deg min
         "at least 10 (project)"
+    {short_limit short_limit_cold} "Current limit" "VOUT shorted through 0.1 Ohm, 10 uA before" mA max
+        "15 to 40 (project)"
+    {short_current} "Input current in a short" "averaged over 50 us, with the logic's retries" mA max
+        "at most 20 (project)"
+    {short_recovery} "Recovery after a short" "removal to within 1%, CLK running" us max
+        "at most 40 (project)"
+    {short_peak} "Peak output after a short" "removal after 50 us, CLK running" V max
+        "at most 2.6 (project)"
+    {limit_margin} "Current limit phase margin" "loop opened at the pull's gate, VOUT shorted" deg min
+        "at least 45 (project)"
     {undershoot} "Undershoot" "0.1 to 5 mA step, 1 us edge" mV max
         "at most 100 (stretch, not met)"
 }

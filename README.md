@@ -19,8 +19,9 @@ load and high temperature.
   │                             └─[comparator] against VREF ─[level_down]─► CMP
   └──────────────────────[divider] 31:32 rppd, 100 kOhm, 2 pF across the upper string ◄┘
         FB, VREF ─[overshoot_sink]─ proportional NMOS from VOUT to GND, and a pull on OUT
+        SENSE ─[current_limit]─ pull on GATE above 17 mA ─[level_down]─► LIMIT
 
- EN, CLK, CMP ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
+ EN, CLK, CMP, LIMIT ─► kilvane_ctrl (1.2 V logic) ─[level_up]─► switches and trim bits
                              └─► READY, CODE[4:0]
 ```
 
@@ -46,6 +47,13 @@ of its current lifts OUT, which turns the pass device down, and a stop device en
 pull near OUT's light-load level so that the loop takes over without winding up. The
 detector draws 2 uA at rest, and the sink, its drive and the pull draw nanoamperes until
 VOUT rises. It is off while RUN is low.
+
+A current limit holds the pass device near 17 mA in an overload or a short. A mirror of
+the sense copy is compared with one bias unit, and above it a PMOS pulls the pass gate up
+and the flag LIMIT goes to the logic. Once LIMIT has held for two clock cycles (four in
+the soft start), the logic drops RUN, waits 16 cycles with the trim code kept, and runs
+the release again, repeating while the short lasts. The retry counts CLK edges, so the
+output recovers from a short by itself only while CLK runs.
 
 The OTA and the trim DAC are drawn by a Magic script from the kit's device generators
 (`layout/`), and every row simulates them as extracted from their layouts. The
@@ -189,6 +197,14 @@ crossings, which took 39 minutes here and writes `doc/crossings.rst`:
 make layout
 make layout-plot
 make crossings
+```
+
+The short bench with the short removed at eight instants across one retry period at
+ff_hot, and with CLK stopped after READY, which writes `doc/short_sweep.rst`. It runs
+outside CI for its cost, and took about 6 minutes on 8 cores here:
+
+```
+make short-sweep
 ```
 
 The datasheet's curves from the transistor benches, and the long records on the fitted
