@@ -16,10 +16,11 @@ xcascode COMPARE VBP MIRROR GND sg13_hv_nmos w=2u l=1u ng=1
 * reference, one 2 uA unit
 xreference COMPARE VBP VIN VIN sg13_hv_pmos w=4u l=2u ng=1
 
-* dominant pole of the limit loop, about 2.8 pF
+* dominant pole of the limit loop, about 4.5 pF
 * A smaller capacitor lets COMPARE overshoot after the current spike at the start of a
-* short, and the pass current then undershoots the limit (3.8% at tt with 1.8 pF).
-xpole COMPARE VIN cap_cmim w=43u l=43u
+* short, and the pass current then undershoots the limit (3.8% at tt with 1.8 pF, and
+* 4.5% at ff, 3.6 V and -40 C with 2.8 pF).
+xpole COMPARE VIN cap_cmim w=55u l=55u
 
 * held at VIN while RUN is low
 xrun_off COMPARE RUN_H VIN VIN sg13_hv_pmos w=1u l=0.4u ng=1
