@@ -11,11 +11,11 @@ namespace eval limit {
 # The short lasts while its control is above one half. The limit is the mean pass current
 # over the last 5 us of the short. The pass current first rises above the limit, because
 # the short couples OUT and the pass gate down faster than the limit acts. Ringing is the
-# largest rebound after that peak: the rise of the pass current above the lowest value it
-# has reached since the peak, so a monotonic settling reads zero and an undershoot reads
-# its recovery. The settling time counts from the short to the last moment outside 1% of
-# the limit. The flag's time counts from the short to LIMIT rising through half of its
-# level at the removal.
+# largest rebound once limited, from the later of that peak and the flag's rise: the rise
+# of the pass current above the lowest value it has reached since, so a monotonic
+# settling reads zero and an undershoot reads its recovery. The settling time counts from
+# the short to the last moment outside 1% of the limit. The flag's time counts from the
+# short to LIMIT rising through half of its level at the removal.
 proc limit::figures {columns} {
     set times [dict get $columns time]
     set end [lindex $times end]
@@ -31,28 +31,22 @@ proc limit::figures {columns} {
     set i_limit [transient::mean $times $pass [expr {$t_removal - 5e-6}] $t_removal]
     if {$i_limit <= 0.0} { error "the pass current in the short is $i_limit, not positive" }
     set band [expr {0.01 * $i_limit}]
-    set t_peak {}
-    set peak {}
-    foreach time $times value $pass {
-        if {$time < $t_short || $time > $t_removal} continue
-        if {$peak eq "" || $value > $peak} {
-            set peak $value
-            set t_peak $time
-        }
-    }
-    set lowest {}
-    set rebound 0.0
-    foreach time $times value $pass {
-        if {$time < $t_peak || $time > $t_removal} continue
-        if {$lowest eq "" || $value < $lowest} { set lowest $value }
-        set rebound [expr {max($rebound, $value - $lowest)}]
-    }
+    lassign [transient::peak $times $pass $t_short $t_removal] t_peak peak
     set t_settled [transient::settled $times $pass $i_limit $band $t_short $t_removal]
 
     # read the flag before the short and at its removal
     set flag_idle [transient::mean $times $limit [expr {$t_short - 2e-6}] $t_short]
     set flag_short [transient::at $times $limit $t_removal]
     set t_flag [transient::cross $times $limit [expr {0.5 * $flag_short}] rise $t_short]
+
+    # find the largest rebound once limited
+    set lowest {}
+    set rebound 0.0
+    foreach time $times value $pass {
+        if {$time < max($t_peak, $t_flag) || $time > $t_removal} continue
+        if {$lowest eq "" || $value < $lowest} { set lowest $value }
+        set rebound [expr {max($rebound, $value - $lowest)}]
+    }
 
     return [dict create \
         i_limit_ma [expr {1e3 * $i_limit}] \

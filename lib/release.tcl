@@ -19,19 +19,6 @@ proc release::pulses {times values level start} {
     return $count
 }
 
-# find the first sample at the largest value in a window, as {time value}
-proc release::peak {times values from to} {
-    set best {}
-    foreach time $times value $values {
-        if {$time < $from || $time > $to} continue
-        if {$best eq "" || $value > [lindex $best 1]} {
-            set best [list $time $value]
-        }
-    }
-    if {$best eq ""} { error "window $from to $to holds no points" }
-    return $best
-}
-
 # measure the release waveforms
 # The release starts where the load has fallen 1% of the way to the light load. The
 # settled level is the mean over the last 2 us, and the time to 1% counts from the
@@ -54,7 +41,7 @@ proc release::figures {columns} {
     set final [transient::mean $times $vout [expr {$end - 2e-6}] $end]
 
     # find the peak, the dip after it and the time to 1%
-    lassign [release::peak $times $vout $t_release $end] t_peak peak
+    lassign [transient::peak $times $vout $t_release $end] t_peak peak
     set dip [transient::extreme $times $vout $t_peak $end min]
     set band [expr {0.01 * $final}]
     set t_settled [transient::settled $times $vout $final $band $t_release [expr {$end - 2e-6}]]

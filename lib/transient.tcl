@@ -101,3 +101,16 @@ proc transient::settled {times values target band from to} {
     if {$outside} { error "still outside the band at the end of the window" }
     return $last
 }
+
+# find the first sample at the largest value in a window, as {time value}
+proc transient::peak {times values from to} {
+    set best {}
+    foreach time $times value $values {
+        if {$time < $from || $time > $to} continue
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $time $value]
+        }
+    }
+    if {$best eq ""} { error "window $from to $to holds no points" }
+    return $best
+}

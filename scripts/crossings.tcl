@@ -5,6 +5,7 @@
 # runs only those again and takes the others from the kept results.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib sweep.tcl]
 cd $root
 set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : "doc/crossings.rst"}]
 set only [lrange $argv 1 end]
@@ -35,39 +36,12 @@ set benches {
     {release      {vout_peak_v vout_dip_v t_settle_us sink_pulses sink_peak_ma} {edge=1e-7}}
 }
 
-# run one bench at one crossing and return its printed result lines
-proc run_one {config bench corner settings log} {
-    set command [list signoff sim $config $bench --corner $corner --samples 0 -j 2]
-    foreach setting $settings { lappend command --at $setting }
-    puts "crossings: $bench at $corner $settings"
-    set failed [catch {exec {*}$command 2>@1} text]
-    set channel [open $log a]
-    puts $channel "\$ [join $command]"
-    puts $channel $text
-    close $channel
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string match "$bench *:*" $line]} { lappend lines $line }
-    }
-    if {$failed && [llength $lines] == 0} {
-        lappend lines "$bench $corner: failed ([lindex [split $text "\n"] end])"
-    }
-    return $lines
-}
-
 # one table row for each printed line of a run
 proc table_rows {label bench figures lines} {
     set rows {}
     foreach line $lines {
         regexp {^\S+ ([^:]*):(.*)$} $line -> where values
-        set cells {}
-        foreach figure $figures {
-            if {[regexp "(?:^|\[ ,\])${figure}=(\[^,\]+)" $values -> value]} {
-                lappend cells [string trim $value]
-            } else {
-                lappend cells "-"
-            }
-        }
+        set cells [sweep::cells $values $figures]
         if {[regexp {ngspice: |exited with|: failed \(} $values]} {
             set cells [list [string trim $values]]
         }
@@ -93,7 +67,7 @@ foreach entry $benches {
         set kept [file join build crossings $bench.[incr index].txt]
         if {[llength $only] == 0 || $bench in $only || ![file exists $kept]} {
             if {[string match "sweeps/*" $config]} { lappend settings {*}$loads }
-            set lines [run_one $config $bench $corner $settings $log]
+            set lines [sweep::run crossings $config $bench $corner $settings $log {-j 2}]
             set channel [open $kept w]
             puts $channel [join $lines "\n"]
             close $channel

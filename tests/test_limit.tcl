@@ -65,6 +65,19 @@ harness::check "an undershoot reads as its recovery" {
     harness::near [dict get $result limit_ring_pct] 8.0 0.05 "ringing"
 }
 
+harness::check "a rebound before the flag rises is not ringing" {
+    set columns [limit_wave 40e-3 25e-3 1e-6 2e-3]
+    set flag {}
+    foreach time [dict get $columns time] {
+        lappend flag [expr {$time >= 16e-6 && $time < 61e-6 ? 1.2 : 0.0}]
+    }
+    dict set columns limit $flag
+    set result [limit::figures $columns]
+    # 2 mA recovers with 1 us, so 2 mA x exp(-5) is left when the flag rises
+    harness::near [dict get $result limit_ring_pct] [expr {100.0 * 2e-3 * exp(-5.0) / 25e-3}] 0.01 "ringing"
+    harness::near [dict get $result t_flag_us] 6.0 0.02 "flag time"
+}
+
 harness::check "a short under 50 us fails" {
     set columns [limit_wave 40e-3 25e-3 1e-6]
     set control {}
