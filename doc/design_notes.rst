@@ -608,10 +608,11 @@ gate, so that a break of the main loop at the gate leaves the limit's loop close
 The limit's loop was judged where only it opens, at the pull device's gate, which the core
 brings out as the port pair LIMIT_DRIVE and LIMIT_PULL. The ``limit`` bench holds the
 short for the operating point and injects a voltage and a current there, as the stability
-bench does at the main loop's breaks. A 2.8 pF capacitor from the comparison node to VIN
-makes the dominant pole. The margin is 83.9 degrees at tt, 86.7 at ss_cold and 81.6 at
-ff_hot, with the crossover between 0.9 and 3.3 MHz, and the pass current settles without
-ringing (largest rebound 0.54% of the limit, at tt).
+bench does at the main loop's breaks. A 4.5 pF capacitor from the comparison node to VIN
+makes the dominant pole. The margin is 86.0 degrees at tt, 87.9 at ss_cold and 84.4 at
+ff_hot, and 84.8 to 87.6 at four crossings (slow at 3.6 V and -40 C, fast at 2.9 V, slow
+at 2.9 V and 105 C, fast at -40 C), and once the flag has risen the pass current settles
+without any rebound at all seven (``limit`` bench, commit e097a6c).
 
 The logic retries as the datasheet describes. With the limit at 17 mA the input current
 averages 6.2 mA at tt, 7.1 mA at ss_cold and 7.9 mA at ff_hot over a 50 us short, and the
@@ -644,8 +645,11 @@ would take more of it.
 
 The lower limit first undershot after the short's first spike, by 3.8% at tt, because the
 pass current then falls from 47 mA to a limit that is a smaller part of it, and the
-comparison node overshoots. The pole capacitor went from 1.8 to 2.8 pF, which leaves a
-largest rebound of 0.54% and 6 us to settle within 1% at tt.
+comparison node overshoots. With 2.8 pF it still undershot by 4.5% at the fast, cold
+crossing (3.6 V, -40 C, a 59 mA spike), and with 4.5 pF it no longer does. The larger
+capacitor delays the flag, to 4.5 us after the short at ff_hot, and in that time at slow,
+2.9 V and 105 C the pass current follows OUT and dips 5% before the limit acts. The
+ringing figure therefore counts from the flag's rise.
 
 Clock and the retry
 -------------------

@@ -12,17 +12,17 @@ set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : "doc/short_sweep.rst"
 
 # cases: label and the removal time at ff_hot
 # The instants are placed on the retry sequence of the ff_hot run of the short bench,
-# which asserts LIMIT 3.8 us after the short, drops RUN at 37.5 us, raises it again at
-# 54.5 us and READY at 66.5 us, and asserts LIMIT again at 69.5 us.
+# which asserts LIMIT 4.3 us after the short, drops RUN at 37.5 us, raises it again at
+# 54.5 us and READY at 66.5 us, and asserts LIMIT again at 69.9 us.
 set removals {
     {"overload of 1 us"                                31e-6}
-    {"overload of 3 us"                                33e-6}
-    {"within the qualifying cycles, LIMIT not yet synchronised" 34.5e-6}
-    {"within the qualifying cycles, one sample counted" 35.5e-6}
-    {"within the qualifying cycles, retry already due" 36.5e-6}
+    {"overload of 3 us, before LIMIT rises"            33e-6}
+    {"within the qualifying cycles, LIMIT not yet synchronised" 35e-6}
+    {"within the qualifying cycles, one sample counted" 36e-6}
+    {"within the qualifying cycles, retry already due" 37e-6}
     {"in the retry's wait"                             45e-6}
     {"in the retry's soft start"                       60e-6}
-    {"within the qualifying cycles, after READY"       71.5e-6}
+    {"within the qualifying cycles, after READY"       72e-6}
 }
 set figures {vout_peak_v t_recover_us i_short_avg_ma retries sink_peak_ma out_removal_v lag_removal_v}
 
