@@ -264,19 +264,24 @@ low.
      - 16.7
      - mA
    * - Pass current at the start of a short, for about 0.3 us
-     - 47
+     - 48
      - 42
-     - 22
+     - 24
+     - mA
+   * - Pass current in each retry before the limit acts, for about 2 us
+     - 31
+     - 39
+     - 24
      - mA
    * - Input current averaged over a 50 us short, with the retries
-     - 6.2
-     - 7.1
-     - 7.9
+     - 6.7
+     - 7.4
+     - 8.6
      - mA
    * - Output within 1% after the short is removed at 80.5 us
      - 6.8
-     - 7.4
-     - 17.9
+     - 9.4
+     - 19.0
      - us
 
 Once LIMIT has been sampled high at two consecutive rising edges of CLK while READY is
@@ -285,7 +290,7 @@ the pass gate is held at VIN and the soft start is discharged, while the trim co
 After 16 cycles the release runs exactly as after calibration, and READY follows 12 cycles
 after RUN. While the short lasts this repeats every 27 cycles at tt and every 35 at
 ff_hot, with RUN high for 10 and 18 of them. At the limit the pass device dissipates
-about 63 mW at 3.6 V, and about 28 mW averaged over a retry period at ff_hot. The macro
+about 60 to 65 mW at 3.6 V, and about 31 mW averaged over a retry period at ff_hot. The macro
 has no thermal shutdown. LIMIT is
 ignored while RUN is low, and a pulse sampled at only one edge starts no retry.
 
@@ -300,8 +305,11 @@ by itself. With CLK stopped after READY, a short holds the pass device at the li
 long as it lasts (18.9 mA from VIN at tt), and when the short is removed VOUT peaks at
 2.624 V before the loop recovers.
 
-The figures are from the ``limit`` and ``short`` benches (``signoff sim``, commit 02fd358,
-the OTA and trim DAC extracted). ``doc/short_sweep.rst`` gives the short removed at
+The figures are from the ``limit`` and ``short`` benches (``signoff sim``, commit e097a6c,
+the OTA and trim DAC extracted). The current at the start of a short couples through the
+pass device's gate faster than any limit can act. In each retry the limit's capacitor
+delays it by 1 to 4 us while OUT falls, so the pass current passes the limit before it is
+held. ``doc/short_sweep.rst`` gives the short removed at
 instants across one retry period at ff_hot.
 
 Electrical characteristics

@@ -598,7 +598,7 @@ Current limit and retry
 The limit compares a mirror of the buffer's sense diode with one 2 uA bias unit. The
 mirror is drawn with a 7 um channel against the diode's 1 um, so it carries about a
 seventieth of the sense current, and it meets the reference at 17.2 mA of pass current at
-tt, 18.1 mA at ss_cold and 16.7 mA at ff_hot (``limit`` bench, commit 02fd358). A cascode
+tt, 18.1 mA at ss_cold and 16.7 mA at ff_hot (``limit`` bench, commit e097a6c). A cascode
 with its gate on VBP keeps both mirror devices near 2 V while the comparison node sits at
 VIN below the limit. Above the limit a 160 um PMOS pulls the pass gate up. In a short the
 follower sinks about 1.2 mA from the gate at ff_hot, less the sense current fed back, so
@@ -615,9 +615,13 @@ at 2.9 V and 105 C, fast at -40 C), and once the flag has risen the pass current
 without any rebound at all seven (``limit`` bench, commit e097a6c).
 
 The logic retries as the datasheet describes. With the limit at 17 mA the input current
-averages 6.2 mA at tt, 7.1 mA at ss_cold and 7.9 mA at ff_hot over a 50 us short, and the
-output is within 1% 6.8 to 17.9 us after the short is removed at 80.5 us (``short``
-bench, commit 02fd358). The soft start's charging peaks at 13.9 mA at ss_cold
+averages 6.7 mA at tt, 7.4 mA at ss_cold and 8.6 mA at ff_hot over a 50 us short, and the
+output is within 1% 6.8 to 19.0 us after the short is removed at 80.5 us (``short``
+bench, commit e097a6c). In each retry OUT falls from its high preset and the pass
+current rises past the limit before the 4.5 pF capacitor lets the limit act, to 31 mA
+at tt and 39 mA at ss_cold for about 2 us. A limit that acts sooner without undershooting
+needs its comparison node held nearer the pull's threshold at rest, which has not been
+tried. The soft start's charging peaks at 13.9 mA at ss_cold
 (``startup``) and at up to 15.5 mA over the ss_cold samples, against a limit of 18.1 mA
 there. The limit's own spread over 20 mismatch samples was about 5% (one sigma) in an
 operating-point probe of the first limit, so the two meet only in the far tails. Where
@@ -637,7 +641,7 @@ qualifying cycles), with the sink at 11.2 mA. The limit is now near 17 mA, so th
 device's excess over what the sink carries is about a third of what it was. The same
 instants now peak at 2.503 V, because the logic's retry still follows the removal. The
 worst case found is an overload that ends before the logic retries: 2.577 V after 1 us,
-and 2.595 to 2.598 V after 3 to 5.5 us, with OUT at 1.5 to 1.8 V and the sink at 7 to
+and 2.592 to 2.598 V after 3 to 5 us, with OUT at 1.6 to 1.8 V and the sink at 7 to
 8 mA. That leaves 2 mV below the 2.6 V row with no mismatch sampled, so the row is
 met only narrowly. The limit keeps 4.2 mA above the soft start's charging at ss_cold,
 which sets how low it can go. A pull that stops OUT winding down while the limit acts

@@ -269,8 +269,8 @@ a row names the ``make check`` run.
        current fed into GATE.
      - serious
      - A designed current limit near 17 mA, with a retry in the logic (D1).
-     - ``limit`` and ``short`` at every corner: 16.7 to 18.1 mA, 6.2 to 7.9 mA averaged
-       over a 50 us short (commit 02fd358). Met.
+     - ``limit`` and ``short`` at every corner: 16.7 to 18.1 mA, 6.7 to 8.6 mA averaged
+       over a 50 us short (commit e097a6c). Met.
    * - E3
      - ff_hot, 10 mA to 10 uA with a 100 ns edge: 2.695 V peak and 72.5 us to 1%,
        because the pass device cannot sink.
@@ -306,7 +306,7 @@ a row names the ``make check`` run.
      - serious
      - The limit's flag reaches the logic, which drops RUN, waits and reruns the release.
      - ``short`` at every corner: peak 2.503 V at most after the removal, within 1% after
-       17.9 us at most (commit 02fd358). Met while CLK runs (H4).
+       19.0 us at most (commit e097a6c). Met while CLK runs (H4).
    * - D2
      - ff_hot, 100 ns edge: a trip 30 to 60 mV above 2.5 V plus 100 ns at 1 V/us gives
        2.63 to 2.66 V before the regulated error is added.
