@@ -27,6 +27,11 @@ bload VOUT 0 i = {iload} * tanh(v(VOUT) / 50m)
 
 .control
 set num_threads=1
+
+* Give every node a 1 TOhm path to ground, so that the operating point converges where the
+* output cannot regulate (the sink held on at ss_cold and 10 mA, against the current limit).
+* It draws picoamperes, far below leakage.
+option rshunt=1e12
 echo "stress: operating point"
 op
 let vout = v(VOUT)

@@ -294,8 +294,8 @@ about 60 to 65 mW at 3.6 V, and about 31 mW averaged over a retry period at ff_h
 has no thermal shutdown. LIMIT is
 ignored while RUN is low, and a pulse sampled at only one edge starts no retry.
 
-READY falls three to four cycles after LIMIT rises, which is 1 us after a short at tt and
-3.8 us at ff_hot. At ff_hot the pass current in a retry reaches
+READY falls three to four cycles after LIMIT rises, which is 1.1 us after a short at tt
+and 4.3 us at ff_hot. At ff_hot the pass current in a retry reaches
 the limit only after the soft start, because OUT moves down slowly through the lag branch,
 so READY can rise for about 3 us in each retry period before LIMIT drops it again. Use
 READY with that in mind if your system treats it as a power-good signal.
