@@ -655,6 +655,19 @@ capacitor delays the flag, to 4.5 us after the short at ff_hot, and in that time
 2.9 V and 105 C the pass current follows OUT and dips 5% before the limit acts. The
 ringing figure therefore counts from the flag's rise.
 
+Planted sink fault against the current limit
+--------------------------------------------
+
+The first ``make check`` run with the limit in (commit 3d059e2, on a clean clone) failed
+its faults check. With the sink's gate on the second stage's diode, the stress bench at
+ss_cold and 10 mA found no operating point (gmin stepping, source stepping and the
+transient fallback all stopped), so the row gave no value rather than a failing one. The
+faulted sink now draws more than the limit lets the pass device deliver, and VOUT sits
+near 0.1 V, where the hv devices' first Newton steps diverge. The stress bench gives every
+node a 1 TOhm path to ground, as the start-up and disabled benches do, and the faulted
+circuit then settles at every corner (VOUT 0.08 to 0.18 V, the sink at 7 to 18 mA, row
+``sink_idle`` missed at all six points). The unfaulted figures did not move.
+
 Clock and the retry
 -------------------
 
