@@ -75,55 +75,76 @@ analog row simulates the OTA and the trim DAC as extracted from their layouts
 such a mix "on the schematic". The model row compares the Verilog-A model, fitted at each
 corner, with the transistors. The logic rows come from Icarus and from the stock OpenROAD
 flow, which times its own slow and fast corners. The table is `spec/table.md` of the
-`signoff run signoff/kilvane.toml` inside the `make check` run of commit 18403ce, made by
-`.ci/run` on a clean clone with an empty HOME, which exited 0 in 26.0 minutes on 8 cores
-with nothing else running and used 166.4 CPU-minutes (user 164.9, sys 1.6; the spec check
-19.4 minutes, the four planted faults 6.2 minutes). That run ended SIGNOFF PASS for
-`signoff/kilvane.toml`, `signoff/ota.toml` and `signoff/trim_dac.toml`. Every planted fault
-was caught: the crossed comparator inputs by `output_error` (18.0 to 20.8 mV), the lag
-capacitor returned to ground by `model_psrr`, the strobe gate registered on the rising
-edge by `logic_failures`, the overshoot sink's gate wired to its second stage's diode (drawn again for the proportional sink) by
-`sink_idle`, and the DAC unit drawn as a dummy by LVS. The rows from "Output with EN low"
-down are the project's own. The two stretch rows are missed and gate nothing, and
-`signoff/pending` lists them with the parts that are not built yet.
+`signoff run signoff/kilvane.toml` inside the `make check` run of commit d7cfbc0, made by
+`.ci/run` on a clean clone with an empty HOME, which exited 0 in 26.9 minutes on 8 cores
+with nothing else running and used 166.5 CPU-minutes (user 165.2, sys 1.3; the spec check
+21.9 minutes, the five planted faults 4.5 minutes). That run ended SIGNOFF OPEN for
+`signoff/kilvane.toml`, because the overshoot sink's margin with the main loop aimed above
+it (`sink_pm_deg`) is missed and stands in `signoff/pending`, and SIGNOFF PASS for
+`signoff/ota.toml` and `signoff/trim_dac.toml`. Every planted fault was caught: the crossed
+comparator inputs by `output_error` (33.0 to 36.4 mV), the lag capacitor returned to
+ground by `model_psrr`, the strobe gate registered on the rising edge by
+`logic_failures`, the overshoot sink's gate wired to its second stage's diode by
+`sink_idle`, the current limit's mirror drawn at the sense diode's channel length by
+`limit_current_cold` (1.15 mA), and the DAC unit drawn as a dummy by LVS. The rows from
+"Output with EN low" down are the project's own. The two stretch rows are missed and gate
+nothing, and `signoff/pending` lists them with the parts that are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4994 | V | tt | 2.4994 | 2.4994 | met on the schematic |
-| Output after start-up and calibration | at least 2.475, at most 2.525 | 2.496 | V | ss_cold | 2.496 | 2.4994 | met on the schematic |
-| Output error after calibration, 10 uA to 10 mA | at most 10 | 3.9975 | mV | ss_cold | 1.177 | 3.9975 | met on the schematic |
-| Output error after calibration, 20 mismatch samples | at most 10 | 4.8164 | mV | ss_cold sample 17 | 0.40867 | 4.8164 | met on the schematic |
-| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 53.849 | deg | ss_cold iload=0.01 | 53.849 | 72.797 | met on the schematic |
-| Phase margin, stretch | at least 60 | 53.849 | deg | ss_cold iload=0.01 | 53.849 | 72.797 | missed on the schematic (stretch) |
-| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.282 | dB | ff_hot | 36.282 | 37.226 | met on the schematic |
+| Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4998 | V | tt | 2.4998 | 2.4998 | met on the schematic |
+| Output after start-up and calibration | at least 2.475, at most 2.525 | 2.4993 | V | ff_hot | 2.4993 | 2.4998 | met on the schematic |
+| Output error after calibration, 10 uA to 10 mA | at most 10 | 2.9455 | mV | ss_cold | 0.73546 | 2.9455 | met on the schematic |
+| Output error after calibration, 20 mismatch samples | at most 10 | 3.2379 | mV | ss_cold sample 10 | 0.1124 | 3.2379 | met on the schematic |
+| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 53.42 | deg | ss_cold iload=0.01 | 53.42 | 72.749 | met on the schematic |
+| Phase margin, stretch | at least 60 | 53.42 | deg | ss_cold iload=0.01 | 53.42 | 72.749 | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.245 | dB | ff_hot | 36.245 | 37.19 | met on the schematic |
 | Output at 2.9 V supply and 10 mA | at least 2.475 | 2.5019 | V | ss_cold | 2.5019 | 2.5019 | met on the schematic |
-| Enable to output settled within 1%, calibration included | at most 40 | 26.975 | us | ss_cold | 21.735 | 26.975 | met on the schematic |
-| Peak output during start-up | at most 2.6 | 2.5218 | V | ff_hot | 2.4962 | 2.5218 | met on the schematic |
-| Input current at no load | at most 100 | 66.642 | uA | tt | 66.642 | 66.642 | met on the schematic |
+| Enable to output settled within 1%, calibration included | at most 40 | 25.865 | us | ss_cold | 23.365 | 25.865 | met on the schematic |
+| Peak output during start-up | at most 2.6 | 2.5029 | V | ff_hot | 2.5012 | 2.5029 | met on the schematic |
+| Input current at no load | at most 100 | 66.871 | uA | tt | 66.871 | 66.871 | met on the schematic |
 | Error-amplifier offset before calibration, mean and three sigma | at least -12, at most 12 | 3.9027 | mV | tt, 3sigma of 20 samples | -3.1337 | 3.9027 | met on the schematic |
 | Trim reach on each side, input-referred | at least 12 | 16.09 | mV | ss_cold | 16.09 | 22.4 | met on the schematic |
-| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.5027 | dB | ff_hot | 0.4063 | 0.5027 | met on the schematic |
+| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.4658 | dB | ff_hot | 0.3745 | 0.4658 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup and hold slack, slow and fast corners | at least 0 | 0.1242 | ns | tt | 0.1242 | 0.1242 | met |
+| Worst setup and hold slack, slow and fast corners | at least 0 | 0.1179 | ns | tt | 0.1179 | 0.1179 | met |
 | Routing and DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.17 | mV | ff_hot | 40.535 | 142.17 | missed on the schematic (stretch) |
-| Output with EN low and no load | at most 0.1 | 0.018616 | V | ff_hot | 9.2245e-09 | 0.018616 | met on the schematic |
-| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 3.0976 | mV | ss_cold | 0.48469 | 3.0976 | met on the schematic |
-| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 52.62 | deg | ff_hot iload=0.01 temp=-40 vdd=3.6 | 52.62 | 72.516 | met on the schematic |
-| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 32.053 | dB | ff_hot temp=105 vdd=2.9 | 32.053 | 32.344 | met on the schematic |
-| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.5737 | V | ff_hot edge=1e-07 | 2.5496 | 2.5737 | met on the schematic |
-| Release to output within 1%, 10 mA to 10 uA | at most 40 | 15.49 | us | ff_hot edge=1e-06 | 5.764 | 15.49 | met on the schematic |
-| Peak output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at most 2.6 | 2.5778 | V | ff_hot edge=1e-07 sample 1 | 2.5706 | 2.5778 | met on the schematic |
-| Release to output within 1%, 100 ns edge, 20 mismatch samples | at most 40 | 18.799 | us | ff_hot edge=1e-07 sample 2 | 10.789 | 18.799 | met on the schematic |
-| Overshoot sink current while regulating, 10 uA to 10 mA | at most 100 | 0.96499 | nA | ff_hot iload=1e-05 | 3.1619e-07 | 0.96499 | met on the schematic |
-| Overshoot detector's supply current while regulating | at most 3 | 2.0891 | uA | ff_hot iload=1e-05 | 1.9655 | 2.0891 | met on the schematic |
-| Overshoot sink's current with its gate at VIN, after a release | at least 10 | 12.585 | mA | ss_cold edge=1e-06 | 12.585 | 18.384 | met on the schematic |
-| Least distance of the loop's phase from -180 degrees where the loop gain exceeds 1, 10 uA to 10 mA | at least 10 | 10.893 | deg | ff_hot iload=1e-05 | 10.893 | 55.67 | met on the schematic |
-| Phase valley above unity loop gain at 3.6 V and -40 C, 10 uA to 10 mA | at least 10 | 13.341 | deg | ff_hot iload=1e-05 temp=-40 vdd=3.6 | 13.341 | 54.609 | met on the schematic |
+| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.27 | mV | ff_hot | 40.559 | 142.27 | missed on the schematic (stretch) |
+| Output with EN low and no load | at most 0.1 | 0.018557 | V | ff_hot | 9.2245e-09 | 0.018557 | met on the schematic |
+| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 1.6704 | mV | ss_cold | 0.5253 | 1.6704 | met on the schematic |
+| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 52.303 | deg | ss_cold iload=0.01 temp=-40 vdd=3.6 | 52.303 | 72.449 | met on the schematic |
+| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 32.015 | dB | ff_hot temp=105 vdd=2.9 | 32.015 | 32.315 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.581 | V | ff_hot edge=1e-07 | 2.5408 | 2.581 | met on the schematic |
+| Release to output within 1%, 10 mA to 10 uA | at most 40 | 18.36 | us | tt edge=1e-06 | 12.519 | 18.36 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at most 2.6 | 2.597 | V | ff_hot edge=1e-07 sample 7 | 2.5702 | 2.597 | met on the schematic |
+| Release to output within 1%, 100 ns edge, 20 mismatch samples | at most 40 | 19.124 | us | ff_hot edge=1e-07 sample 2 | 12.659 | 19.124 | met on the schematic |
+| Lowest output after the peak of a 10 mA to 10 uA release, 1 us and 100 ns edges | at least 2.49 | 2.4983 | V | ff_hot edge=1e-06 | 2.4983 | 2.5047 | met on the schematic |
+| Rises of the sink's current through 5 mA after a 10 mA to 10 uA release | at most 1 | 1 |  | tt edge=1e-07 | 0 | 1 | met on the schematic |
+| Lowest output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at least 2.49 | 2.4936 | V | ff_hot edge=1e-07 sample 20 | 2.4936 | 2.505 | met on the schematic |
+| Rises of the sink's current through 5 mA after a release, 100 ns edge, 20 mismatch samples | at most 1 | 1 |  | ff_hot edge=1e-07 sample 1 | 0 | 1 | met on the schematic |
+| Peak output after a 10 mA to 1 mA or 5 mA release, 100 ns edge | at most 2.6 | 2.5762 | V | ff_hot edge=1e-07 light=1 | 2.5346 | 2.5762 | met on the schematic |
+| Release to output within 1%, 10 mA to 1 mA or 5 mA | at most 40 | 10.919 | us | ff_hot edge=1e-07 light=1 | 0.219 | 10.919 | met on the schematic |
+| Lowest output after a 10 mA to 1 mA or 5 mA release, 100 ns edge | at least 2.49 | 2.5024 | V | tt edge=1e-07 light=5 | 2.5024 | 2.5039 | met on the schematic |
+| Rises of the sink's current through 5 mA after a 10 mA to 1 mA or 5 mA release | at most 1 | 0 |  | tt edge=1e-07 light=1 | 0 | 0 | met on the schematic |
+| Overshoot sink's phase margin, the worse of the breaks at its input and its pull, 1 and 10 mA forced and the main loop aimed above it at 10 uA and 10 mA | at least 45 | -100.05 | deg | ss_cold state=4 | -100.05 | 86.454 | missed on the schematic |
+| Overshoot sink's current with 10.05 mA forced into VOUT, 10 uA of load and the pass device off | at least 10 | 10.006 | mA | ff_hot state=2 | 10.006 | 10.009 | met on the schematic |
+| Overshoot sink current while regulating, 10 uA to 10 mA | at most 100 | 8.9807 | nA | ff_hot iload=1e-05 | 3.5351e-06 | 8.9807 | met on the schematic |
+| Overshoot detector's supply current while regulating | at most 3 | 2.0892 | uA | ff_hot iload=1e-05 | 1.9656 | 2.0892 | met on the schematic |
+| Least distance of the loop's phase from -180 degrees where the loop gain exceeds 1, 10 uA to 10 mA | at least 10 | 11.43 | deg | ff_hot iload=1e-05 | 11.43 | 55.379 | met on the schematic |
+| Phase valley above unity loop gain at 3.6 V and -40 C, 10 uA to 10 mA | at least 10 | 13.381 | deg | ff_hot iload=1e-05 temp=-40 vdd=3.6 | 13.381 | 54.266 | met on the schematic |
 | Largest steady drain-source voltage of a conducting MOS device, regulating | at most 3.3 | 3.1662 | V | ff_hot iload=1e-05 | 2.8778 | 3.1662 | met on the schematic |
 | N+ areas outside an N-well beyond 20 um of a substrate tie (LU.b), ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Spaces beside wide lines below the kit's wide-line rules, ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Pass current at the current limit, VOUT shorted through 0.1 Ohm while regulating | at most 40 | 18.201 | mA | ff_hot | 17.993 | 18.201 | met on the schematic |
+| Pass current at the current limit at 2.9 V and -40 C, above 10 mA and the soft start | at least 15 | 18.138 | mA | ss_cold | 18.138 | 18.138 | met on the schematic |
+| Input current averaged over a 50 us short, with the logic's retries | at most 20 | 8.5591 | mA | ff_hot | 6.6713 | 8.5591 | met on the schematic |
+| Removal of the short to output within 1% | at most 40 | 18.955 | us | ff_hot | 6.825 | 18.955 | met on the schematic |
+| Peak output after the short is removed | at most 2.6 | 2.5029 | V | ff_hot | 2.5012 | 2.5029 | met on the schematic |
+| Pass current at the current limit with RUN held high, VOUT shorted through 0.1 Ohm | at most 40 | 18.127 | mA | ss_cold | 16.67 | 18.127 | met on the schematic |
+| Pass current at the current limit with RUN held high, 2.9 V and -40 C | at least 15 | 18.127 | mA | ss_cold | 18.127 | 18.127 | met on the schematic |
+| Phase margin of the current limit's loop, opened at the pull device's gate, VOUT shorted | at least 45 | 84.389 | deg | ff_hot | 84.389 | 87.917 | met on the schematic |
+| Largest rebound of the pass current once limited, in percent of the limit | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
 
 Each block's shortest bench was also run once at seven corner crossings (slow and cold
 at 2.9 and 3.6 V, fast and hot at 2.9 V, slow and hot at 2.9 V, fast and cold at 3.6 V,
@@ -234,6 +255,6 @@ make model-records
 | `doc/` | the datasheet, the design review, the design notes, the crossings, the model records and the plots |
 
 `doc/startup_tt.png` is generated by `scripts/plot_startup.tcl` from the start-up
-waveforms at tt of the `make check` run of commit 18403ce; `make startup` draws the same
+waveforms at tt of the `make check` run of commit d7cfbc0; `make startup` draws the same
 plot into `build/startup_tt.png` from its own run. `doc/ota_layout.png` and `doc/trim_dac_layout.png` are generated by
 `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make layout` draws.
