@@ -303,7 +303,8 @@ READY with that in mind if your system treats it as a power-good signal.
 The retry counts clock edges, so keep CLK running if the output must recover from a short
 by itself. With CLK stopped after READY, a short holds the pass device at the limit for as
 long as it lasts (18.9 mA from VIN at tt), and when the short is removed VOUT peaks at
-2.624 V before the loop recovers.
+2.624 V and rings at about 6 MHz, 13 mV peak-to-peak at tt and 27 mV at ff_hot, for 6 to
+8 us before the loop recovers.
 
 The figures are from the ``limit`` and ``short`` benches (``signoff sim``, commit e097a6c,
 the OTA and trim DAC extracted). The current at the start of a short couples through the

@@ -668,6 +668,24 @@ node a 1 TOhm path to ground, as the start-up and disabled benches do, and the f
 circuit then settles at every corner (VOUT 0.08 to 0.18 V, the sink at 7 to 18 mA, row
 ``sink_idle`` missed at all six points). The unfaulted figures did not move.
 
+Ringing after a short removed without a retry
+---------------------------------------------
+
+Plots of the ``limit`` bench's waveforms from the ``make check`` run of commit d7cfbc0 show
+that, when the short is removed with RUN held high, VOUT rings at about 6 MHz for 6 to 8 us
+once it has risen past 2.5 V, while OUT swings by up to 0.8 V. The bench now prints
+``removal_ring_mv``, the peak-to-peak of VOUT about its 1 us moving average from half a
+microsecond after the peak: 12.7 mV at tt, 2.7 at ss_cold and 26.8 at ff_hot, against 0.1
+mV or less after a load release. The same burst follows the short with CLK stopped after
+READY (``make short-sweep``). The pass device still sources the limit when VOUT arrives,
+and the sink conducts, which is state 4 of the sink bench, where the sink and its pull
+have no margin (``sink_pm_deg``). The burst ends when OUT has come back up and the pass
+current has fallen. With the clock running, the logic's retry presets OUT before the
+release, and neither the short bench nor the short sweep shows any ringing. The row
+``limit_removal_ringing`` (at most 2 mV) is missed and stands in ``signoff/pending``. It
+is mended only with a pull that keeps its margin while the pass device conducts, the open
+problem of the sink's states 3 and 4.
+
 Clock and the retry
 -------------------
 

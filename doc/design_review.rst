@@ -415,7 +415,8 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - Open. The datasheet says that the retry needs CLK, and the short bench runs the
        case: 18.9 mA from VIN and a 2.624 V peak on removal at tt. Requiring CLK would
        double the start-up bench's cost (design notes, Clock and the retry).
-     - ``make short-sweep``; listed in ``signoff/pending``.
+     - ``make short-sweep``; listed in ``signoff/pending``. Without the retry the
+       removal also rings (row ``limit_removal_ringing``, missed, design notes).
    * - H5
      - ff_hot: a short removed within the qualifying cycles or the soft start, or an
        overload shorter than the qualification, leaves the pass device at the limit with

@@ -78,6 +78,45 @@ harness::check "a rebound before the flag rises is not ringing" {
     harness::near [dict get $result t_flag_us] 6.0 0.02 "flag time"
 }
 
+# add a ripple of amplitude at 4 MHz to VOUT from 62.5 us to 70 us
+proc add_ripple {columns amplitude} {
+    set vout {}
+    foreach time [dict get $columns time] value [dict get $columns vout] {
+        if {$time >= 62.5e-6 && $time < 70e-6} {
+            set value [expr {$value + $amplitude * sin(2.0 * 3.141592653589793 * 4e6 * ($time - 62.5e-6))}]
+        }
+        lappend vout $value
+    }
+    dict set columns vout $vout
+    return $columns
+}
+
+harness::check "ringing after the removal reads its peak-to-peak" {
+    set calm [limit::figures [limit_wave 40e-3 25e-3 1e-6]]
+    harness::near [dict get $calm removal_ring_mv] 0.0 0.01 "a flat output"
+    set ringing [limit::figures [add_ripple [limit_wave 40e-3 25e-3 1e-6] 5e-3]]
+    harness::near [dict get $ringing removal_ring_mv] 10.0 0.3 "5 mV of ripple"
+    set smaller [limit::figures [add_ripple [limit_wave 40e-3 25e-3 1e-6] 2.5e-3]]
+    harness::near [dict get $smaller removal_ring_mv] 5.0 0.2 "2.5 mV of ripple"
+}
+
+harness::check "a slow exponential tail is not ringing" {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index * 10e-9}]
+        lappend times $time
+        lappend values [expr {2.5 + 0.05 * exp(-$time / 5e-6)}]
+    }
+    set ring [limit::ringing $times $values 1e-6 20e-6 1e-6]
+    if {$ring > 0.1e-3} { error "a 5 us tail reads $ring V of ringing" }
+}
+
+harness::check "a window shorter than the average fails" {
+    set times {0.0 1e-8 2e-8 3e-8}
+    harness::fails {limit::ringing $times {1 1 1 1} 0.0 3e-8 1e-6} "*shorter than the average*"
+}
+
 harness::check "a short under 50 us fails" {
     set columns [limit_wave 40e-3 25e-3 1e-6]
     set control {}
