@@ -614,7 +614,11 @@ ff_hot, and 84.8 to 87.6 at four crossings (slow at 3.6 V and -40 C, fast at 2.9
 at 2.9 V and 105 C, fast at -40 C), and once the flag has risen the pass current settles
 without any rebound at all seven (``limit`` bench, commit e097a6c).
 
-The logic retries as the datasheet describes. With the limit at 17 mA the input current
+The logic retries as the datasheet describes. At ff_hot the pass current in a retry
+reaches the limit only about 3 us after READY has risen, because OUT comes down from its
+high preset through the lag branch, so READY is high for about 3 us of each retry period
+while the output is still shorted. The datasheet says so, since the logic has no
+power-good input that could hold READY. With the limit at 17 mA the input current
 averages 6.7 mA at tt, 7.4 mA at ss_cold and 8.6 mA at ff_hot over a 50 us short, and the
 output is within 1% 6.8 to 19.0 us after the short is removed at 80.5 us (``short``
 bench, commit e097a6c). In each retry OUT falls from its high preset and the pass
@@ -842,4 +846,12 @@ The crossed comparator, the first planted fault, was caught by ``regulates_tt`` 
 the overshoot sink came in. With every trial decided the wrong way the search ends at
 code 31, the loop aims about 37 mV high, and the sink's boost then holds VOUT at its
 trip, 2.516 V at tt, inside the row's limits. The fault now names ``output_error``, which
-it fails at every corner (18.0 to 20.8 mV, ``startup`` with the patch applied).
+it fails at every corner (18.0 to 20.8 mV, ``startup`` with the patch applied; 33.0 to
+36.4 mV in the ``make check`` run of d7cfbc0, with the current limit in).
+
+The ``make check`` run of commit 7227b22 used 234.8 CPU-minutes, over the budget of 200.
+The run of d7cfbc0, with the short and limit benches added and nothing else running on the
+machine, used 166.5, and that of 902f9b5 157.1. Alone, a start-up run at tt took 95 CPU-seconds, while in the earlier
+run, with eight runs at once, one took about 180, so the figure moves with the load on the
+host. The offset bench's sweeps now take coarser steps with wider fine windows, which left
+every printed figure at tt unchanged and took its run from 57 to 50 CPU-seconds.

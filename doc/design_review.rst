@@ -367,7 +367,7 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - moderate
      - The sink bench aims the main loop 30 mV above the sink's set point and prints
        ``sink_vin_ma`` and the margins.
-     - ``sink`` states 3 and 4 in the ``make check`` run of commit d7cfbc0. State 3
+     - ``sink`` states 3 and 4 in the ``make check`` run of commit 902f9b5. State 3
        holds at tt (52.6 degrees) but not at ss_cold (17.2), and state 4 misses (-50.1 at
        tt, -100.1 at ss_cold, 5.0 at ff_hot). Both are listed in ``signoff/pending``.
    * - G3
