@@ -10,7 +10,7 @@ vbias VINB 0 {vdd}
 * The 2 uA source loses its current within about 0.2 V of its supply, as a real one does.
 bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
-* regulating state, trim at mid code
+* regulating state, trim at mid code, the restart held off so that the limit holds
 vrun RUN 0 {vlogic}
 vmil MIL 0 {vlogic}
 vbyp SS_BYP 0 {vlogic}
@@ -18,7 +18,7 @@ ven EN 0 {vlogic}
 vt4 T4 0 {vlogic}
 vzero ZERO 0 0
 xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP
-+ GATE GATE OUT OUT FB VREF FB OUT COMPARE PULL_GATE LIMIT regulator_core
++ GATE GATE OUT OUT FB VREF FB OUT COMPARE PULL_GATE LIMIT 0 regulator_core
 
 * break the limit's loop at the pull device's gate
 vinj PULL_GATE COMPARE dc 0 ac 0

@@ -51,12 +51,12 @@ option rshunt=1e12
 set num_threads=1
 save v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT)
 + v(xdut.RUN) v(READY) v(CLK) i(vin) @n.xdut.xreg.xcore.xpass.xpass.nsg13_hv_pmos[ids]
-+ @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids]
++ @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids] v(xdut.xreg.xcore.HOLD_H)
 tran 10n $&tstop 0 200n
 let ivin = -i(vin)
 let pass = @n.xdut.xreg.xcore.xpass.xpass.nsg13_hv_pmos[ids]
 let sink = @n.xdut.xreg.xcore.xsink.xsink.nsg13_hv_nmos[ids]
-linearize v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT) v(xdut.RUN) v(READY) v(CLK) ivin pass sink
-wrdata short.txt v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT) v(xdut.RUN) v(READY) v(CLK) ivin pass sink
+linearize v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT) v(xdut.RUN) v(READY) v(CLK) ivin pass sink v(xdut.xreg.xcore.HOLD_H)
+wrdata short.txt v(SHORT) v(VOUT) v(xdut.xreg.OUT) v(xdut.xreg.xcore.LAG) v(xdut.xreg.GATE) v(xdut.LIMIT) v(xdut.RUN) v(READY) v(CLK) ivin pass sink v(xdut.xreg.xcore.HOLD_H)
 .endc
 .end

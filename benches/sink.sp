@@ -21,7 +21,7 @@ vzero ZERO 0 0
 
 * open the sink's input and pull
 xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP
-+ GATE GATE OUT OUT FB VREF_SINK FB_SINK PULL LIMIT_DRIVE LIMIT_DRIVE LIMIT regulator_core
++ GATE GATE OUT OUT FB VREF_SINK FB_SINK PULL LIMIT_DRIVE LIMIT_DRIVE LIMIT VIN regulator_core
 
 * take the sink's reference from VREF, less the shift of states 3 and 4
 vshift VREF VREF_SINK dc 0

@@ -20,7 +20,7 @@ vzero ZERO 0 0
 
 * regulator with its pass gate and buffer input opened for injection
 xdut VIN VOUT 0 VREF IBIAS VDDL EN RUN ZERO ZERO MIL ZERO SS_BYP T4 ZERO ZERO ZERO ZERO CMP
-+ GATE_BUF GATE_PASS OUT_AMP OUT_FOLLOW FB VREF FB OUT_AMP LIMIT_DRIVE LIMIT_DRIVE LIMIT regulator_core
++ GATE_BUF GATE_PASS OUT_AMP OUT_FOLLOW FB VREF FB OUT_AMP LIMIT_DRIVE LIMIT_DRIVE LIMIT VIN regulator_core
 
 * break at the buffer input, between OUT and the follower's gate
 * Every path of the regulation loop is cut here while the buffer's own sense loop stays closed.

@@ -1,7 +1,7 @@
 * Kilvane regulator core
 .subckt regulator_core VIN VOUT GND VREF IBIAS VDDL EN RUN PRE_MID PRE_HIGH MIL STROBE SS_BYP
 + T4 T3 T2 T1 T0 CMP GATE_BUF GATE_PASS OUT OUT_FOLLOW FB VREF_SINK FB_SINK PULL
-+ LIMIT_DRIVE LIMIT_PULL LIMIT
++ LIMIT_DRIVE LIMIT_PULL LIMIT RESTART_ON
 
 * control level shifters
 xlsen VIN VDDL GND EN EN_H ENB_H level_up
@@ -26,7 +26,7 @@ xtrim VIN GND FOLD_A FOLD_B T4_H T3_H T2_H T1_H T0_H TB4_H TB3_H TB2_H TB1_H TB0
 
 * calibration switches and soft start
 xcal VIN GND VREF FB INP INN OUT CMP_IN LAG VBN VBP RUN_H RUNB_H PRE_MID_H PRE_MIDB_H
-+ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H cal_switches
++ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H HOLD_H HOLDB_H OPEN_H OPENB_H cal_switches
 
 * comparator and its decision
 xcmp VIN GND CMP_IN VREF STROBE_H Q QB comparator
@@ -47,7 +47,13 @@ xsink VIN GND VOUT FB_SINK VREF_SINK PULL RUN_H RUNB_H VBN VBP overshoot_sink
 * The pull acts on the pass device's side of the gate, so that a break of the main loop
 * at the gate leaves the limit's loop closed.
 xlimit VIN GND GATE_PASS SENSE LIMIT_DRIVE LIMIT_PULL LIMIT_H RUN_H RUNB_H VBN VBP current_limit
-xlslim VIN VDDL GND LIMIT_H LIMIT level_down
+xlslim VIN VDDL GND REPORT_H LIMIT level_down
+
+* restart without the clock
+* A flag held for about 5 us holds the pass device off and the soft start discharged, and
+* once it falls, releases them on a timer, so that a short with CLK stopped ends in a
+* soft start. RESTART_ON low leaves the limit alone, for the limit bench.
+xrestart VIN GND LIMIT_H RESTART_ON RUN_H VBN VBP HOLD_H HOLDB_H OPEN_H OPENB_H REPORT_H restart
 
 * wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe
 * GATE: 500 um across the pass array; OUT: 80 um from the drawn OTA to the buffer and

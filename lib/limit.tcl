@@ -66,40 +66,11 @@ proc limit::figures {columns} {
         lag_removal_v [transient::at $times [dict get $columns lag] $t_removal] \
         gate_removal_v [transient::at $times [dict get $columns gate] $t_removal] \
         vout_peak_held_v [transient::extreme $times $vout $t_removal $end max] \
-        removal_ring_mv [expr {1e3 * [limit::ringing $times $vout [expr {$t_vout_peak + 0.5e-6}] $end 1e-6]}] \
+        removal_ring_mv [expr {1e3 * [transient::ringing $times $vout [expr {$t_vout_peak + 0.5e-6}] $end 1e-6]}] \
         flag_idle_v $flag_idle \
         limit_idle_na [expr {1e9 * [transient::mean $times [dict get $columns cell] [expr {$t_short - 2e-6}] $t_short]}] \
         flag_short_v $flag_short \
         t_flag_us [expr {1e6 * ($t_flag - $t_short)}]]
-}
-
-# peak-to-peak ringing of evenly sampled values about their centred moving average
-# The average runs over window seconds, so a ripple much faster than the window reads at
-# its full peak-to-peak while a smooth tail reads near zero. Only points whose whole
-# window lies between from and to count.
-proc limit::ringing {times values from to window} {
-    set step [expr {[lindex $times 1] - [lindex $times 0]}]
-    if {$step <= 0.0} { error "the samples are not evenly spaced in time" }
-    set half [expr {int(round(0.5 * $window / $step))}]
-    set sums [list 0.0]
-    set total 0.0
-    foreach value $values {
-        set total [expr {$total + $value}]
-        lappend sums $total
-    }
-    set low {}
-    set high {}
-    set count [llength $values]
-    for {set index $half} {$index < $count - $half} {incr index} {
-        set time [lindex $times $index]
-        if {$time - 0.5 * $window < $from || $time + 0.5 * $window > $to} continue
-        set mean [expr {([lindex $sums [expr {$index + $half + 1}]] - [lindex $sums [expr {$index - $half}]]) / (2 * $half + 1)}]
-        set residual [expr {[lindex $values $index] - $mean}]
-        if {$low eq "" || $residual < $low} { set low $residual }
-        if {$high eq "" || $residual > $high} { set high $residual }
-    }
-    if {$low eq ""} { error "window $from to $to is shorter than the average" }
-    return [expr {$high - $low}]
 }
 
 # margins of the limit's loop, broken at the pull device's gate

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] transient.tcl]
 
 namespace eval short {
     # vectors in the order the short deck writes them
-    variable names {short vout out lag gate limit run ready clk ivin pass sink}
+    variable names {short vout out lag gate limit run ready clk ivin pass sink hold}
 }
 
 # find the times at which values cross level in one direction within a window
@@ -43,7 +43,10 @@ proc short::time_above {times values level from to} {
 # removal when RUN never falls, so that the pass device's turn-off is left out. A shorter
 # overload is read from its start. The settled level is the mean over the last 2 us, and
 # the recovery counts from the removal to the last moment outside 1% of it. READY's time
-# counts from the removal to its last rise, and is zero when READY stays high.
+# counts from the removal to its last rise, and is zero when READY stays high. The output's
+# ringing is its peak-to-peak about a 1 us moving average from half a microsecond after its
+# peak after the removal. The restart's hold is counted where it rises through 1 V, below
+# half of any supply.
 proc short::figures {columns} {
     set times [dict get $columns time]
     set end [lindex $times end]
@@ -78,16 +81,22 @@ proc short::figures {columns} {
     set ready_rises [short::crossings $times $ready $half rise $t_removal $end]
     set t_ready [expr {[llength $ready_rises] ? [lindex $ready_rises end] : $t_removal}]
 
+    # read the output's ringing from half a microsecond after its peak
+    lassign [transient::peak $times $vout $t_removal $end] t_vout_peak vout_peak
+
     return [dict create \
         i_limit_ma [expr {1e3 * $i_limit}] \
         pass_peak_ma [expr {1e3 * [transient::extreme $times $pass $t_short $t_removal max]}] \
         i_short_avg_ma [expr {1e3 * [transient::mean $times [dict get $columns ivin] $t_short $t_removal]}] \
         retries [llength $falls] \
+        flag_rises [llength [short::crossings $times [dict get $columns limit] $half rise $t_short $t_removal]] \
+        holds [llength [short::crossings $times [dict get $columns hold] 1.0 rise $t_short $t_removal]] \
         ready_short_us [expr {1e6 * [short::time_above $times $ready $half [expr {$t_short + 2e-6}] $t_removal]}] \
         vout_before_v [transient::mean $times $vout [expr {$t_short - 2.1e-6}] [expr {$t_short - 0.1e-6}]] \
         out_removal_v [transient::at $times [dict get $columns out] $t_removal] \
         lag_removal_v [transient::at $times [dict get $columns lag] $t_removal] \
-        vout_peak_v [transient::extreme $times $vout $t_removal $end max] \
+        vout_peak_v $vout_peak \
+        removal_ring_mv [expr {1e3 * [transient::ringing $times $vout [expr {$t_vout_peak + 0.5e-6}] $end 1e-6]}] \
         sink_peak_ma [expr {1e3 * [transient::extreme $times [dict get $columns sink] $t_removal $end max]}] \
         t_recover_us [expr {1e6 * ($t_settled - $t_removal)}] \
         t_ready_us [expr {1e6 * ($t_ready - $t_removal)}] \

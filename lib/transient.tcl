@@ -114,3 +114,32 @@ proc transient::peak {times values from to} {
     if {$best eq ""} { error "window $from to $to holds no points" }
     return $best
 }
+
+# peak-to-peak ringing of evenly sampled values about their centred moving average
+# The average runs over window seconds, so a ripple much faster than the window reads at
+# its full peak-to-peak while a smooth tail reads near zero. Only points whose whole
+# window lies between from and to count.
+proc transient::ringing {times values from to window} {
+    set step [expr {[lindex $times 1] - [lindex $times 0]}]
+    if {$step <= 0.0} { error "the samples are not evenly spaced in time" }
+    set half [expr {int(round(0.5 * $window / $step))}]
+    set sums [list 0.0]
+    set total 0.0
+    foreach value $values {
+        set total [expr {$total + $value}]
+        lappend sums $total
+    }
+    set low {}
+    set high {}
+    set count [llength $values]
+    for {set index $half} {$index < $count - $half} {incr index} {
+        set time [lindex $times $index]
+        if {$time - 0.5 * $window < $from || $time + 0.5 * $window > $to} continue
+        set mean [expr {([lindex $sums [expr {$index + $half + 1}]] - [lindex $sums [expr {$index - $half}]]) / (2 * $half + 1)}]
+        set residual [expr {[lindex $values $index] - $mean}]
+        if {$low eq "" || $residual < $low} { set low $residual }
+        if {$high eq "" || $residual > $high} { set high $residual }
+    }
+    if {$low eq ""} { error "window $from to $to is shorter than the average" }
+    return [expr {$high - $low}]
+}

@@ -1,9 +1,9 @@
 # Short removed across one retry period
 # usage: tclsh scripts/short_sweep.tcl ?OUTPUT?
 # Writes the table OUTPUT (default doc/short_sweep.rst) from signoff sim runs of the short
-# bench: at ff_hot with the short removed at eight instants, and at tt with CLK stopped
-# after READY. The runs' output is kept in build/short_sweep. A run that fails leaves its
-# message in the table.
+# bench at ff_hot: with the short removed at eight instants across the logic's retry, and
+# at six instants across the analog restart with CLK stopped after READY. The runs' output
+# is kept in build/short_sweep. A run that fails leaves its message in the table.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib sweep.tcl]
@@ -24,7 +24,19 @@ set removals {
     {"in the retry's soft start"                       60e-6}
     {"within the qualifying cycles, after READY"       72e-6}
 }
-set figures {vout_peak_v t_recover_us i_short_avg_ma retries sink_peak_ma out_removal_v lag_removal_v}
+
+# cases with CLK stopped: label and the removal time at ff_hot
+# The instants are placed on the ff_hot run with CLK stopped, which asserts LIMIT 4.3 us
+# after the short and holds the pass device off from about 39.5 us.
+set stopped_removals {
+    {"CLK stopped, overload of 3 us, before LIMIT rises"  33e-6}
+    {"CLK stopped, LIMIT high before the hold"            36e-6}
+    {"CLK stopped, just before the hold"                  39e-6}
+    {"CLK stopped, in the hold"                           43e-6}
+    {"CLK stopped, in the restart's soft start"           50e-6}
+    {"CLK stopped, LIMIT high after the restart"          56e-6}
+}
+set figures {vout_peak_v removal_ring_mv t_recover_us i_short_avg_ma retries holds sink_peak_ma out_removal_v lag_removal_v}
 
 # take the figures from a printed line, or the whole line when the run failed
 proc cells {line figures} {
@@ -51,15 +63,21 @@ set times {}
 foreach case $removals { lappend times [lindex $case 1] }
 set swept [sweep::run short_sweep signoff/kilvane.toml short ff_hot [list removal=[join $times ,]] $log \
     [list -j [llength $times] --out build/short_sweep/ff_hot]]
-set stopped [sweep::run short_sweep signoff/kilvane.toml short tt {clock_cycles=32} $log \
-    {-j 1 --out build/short_sweep/clock_stopped}]
+set stopped_times {}
+foreach case $stopped_removals { lappend stopped_times [lindex $case 1] }
+set stopped [sweep::run short_sweep signoff/kilvane.toml short ff_hot \
+    [list clock_cycles=32 removal=[join $stopped_times ,]] $log \
+    [list -j [llength $stopped_times] --out build/short_sweep/clock_stopped]]
 set rows {}
 foreach case $removals {
     lassign $case label removal
     lappend rows [list $label ff_hot "removal=$removal" [join [cells [line_of $swept $removal] $figures] ", "]]
 }
-lappend rows [list "50 us short, CLK stopped after READY" tt "clock_cycles=32" \
-    [join [cells [lindex $stopped 0] $figures] ", "]]
+foreach case $stopped_removals {
+    lassign $case label removal
+    lappend rows [list $label ff_hot "clock_cycles=32, removal=$removal" \
+        [join [cells [line_of $stopped $removal] $figures] ", "]]
+}
 
 # write the table
 set commit [string trim [exec git rev-parse --short HEAD]]

@@ -108,13 +108,13 @@ harness::check "a slow exponential tail is not ringing" {
         lappend times $time
         lappend values [expr {2.5 + 0.05 * exp(-$time / 5e-6)}]
     }
-    set ring [limit::ringing $times $values 1e-6 20e-6 1e-6]
+    set ring [transient::ringing $times $values 1e-6 20e-6 1e-6]
     if {$ring > 0.1e-3} { error "a 5 us tail reads $ring V of ringing" }
 }
 
 harness::check "a window shorter than the average fails" {
     set times {0.0 1e-8 2e-8 3e-8}
-    harness::fails {limit::ringing $times {1 1 1 1} 0.0 3e-8 1e-6} "*shorter than the average*"
+    harness::fails {transient::ringing $times {1 1 1 1} 0.0 3e-8 1e-6} "*shorter than the average*"
 }
 
 harness::check "a short under 50 us fails" {

@@ -7,10 +7,11 @@ source [file join [file dirname [info script]] .. lib short.tcl]
 # 24 mA while RUN is high in the second attempt and nothing while RUN is low, and VIN
 # carries 0.5 mA more while shorted. READY is low from 25 us to 75 us. VOUT ramps from 0 to
 # 2.55 V over 5 us after the removal and decays to 2.5 V with a 4 us time constant; when a
-# second bump is given, a second peak of that height follows at 80 us. The sink carries a
-# 3 mA triangle around 66 us.
+# second bump is given, a second peak of that height follows at 80 us. A ripple adds a
+# 4 MHz sine of that amplitude from 70 to 78 us. The sink carries a 3 mA triangle around
+# 66 us. With holds set, the restart's hold is at 3.3 V from 30 to 36 us.
 proc short_wave {args} {
-    set options [dict merge {retries 1 bump 0.0 first 2.55 stop 0 ready_end 1.2} $args]
+    set options [dict merge {retries 1 bump 0.0 first 2.55 stop 0 ready_end 1.2 ripple 0.0 holds 0} $args]
     set columns [dict create]
     foreach name [concat time $short::names] { dict set columns $name {} }
     for {set index 0} {$index <= 5000} {incr index} {
@@ -40,6 +41,9 @@ proc short_wave {args} {
             if {$bump > 0.0} {
                 set vout [expr {$vout + max(0.0, ($bump - 2.5) * (1.0 - abs($us - 80.0)))}]
             }
+            if {$us >= 70.0 && $us < 78.0} {
+                set vout [expr {$vout + [dict get $options ripple] * sin(2.0 * 3.141592653589793 * 4.0 * ($us - 70.0))}]
+            }
         }
         set ready [expr {$us >= 10.0 && !($us >= 25.0 && $us < 75.0) ? 1.2 : 0.0}]
         if {$us > 99.0} { set ready [dict get $options ready_end] }
@@ -56,6 +60,7 @@ proc short_wave {args} {
         dict lappend columns ivin [expr {$pass + ($shorted ? 0.5e-3 : 0.0)}]
         dict lappend columns pass $pass
         dict lappend columns sink [expr {max(0.0, 3e-3 * (1.0 - abs($us - 66.0)))}]
+        dict lappend columns hold [expr {[dict get $options holds] && $us >= 30.0 && $us < 36.0 ? 3.3 : 0.0}]
     }
     return $columns
 }
@@ -68,6 +73,8 @@ harness::check "limit, average, retries and recovery of a known short" {
     # (24 x 5 + 6 x 0.5 + 24 x 10 + 0.5 x 40) mA us over 40 us
     harness::near [dict get $result i_short_avg_ma] 9.575 0.02 "average supply"
     harness::near [dict get $result retries] 2 0 "retries"
+    harness::near [dict get $result flag_rises] 2 0 "rises of the flag"
+    harness::near [dict get $result holds] 0 0 "restart holds"
     harness::near [dict get $result ready_short_us] 3.0 0.05 "READY high in the short"
     harness::near [dict get $result out_removal_v] 0.8 1e-6 "OUT at the removal"
     harness::near [dict get $result lag_removal_v] 1.3 1e-6 "lag node at the removal"
@@ -77,6 +84,19 @@ harness::check "limit, average, retries and recovery of a known short" {
     harness::near [dict get $result t_recover_us] [expr {5.0 + 4.0 * log(2.0)}] 0.05 "recovery"
     harness::near [dict get $result t_ready_us] 15.0 0.05 "READY after the removal"
     harness::near [dict get $result vout_before_v] 2.5 1e-9 "output before"
+}
+
+harness::check "a restart's hold is counted" {
+    harness::near [dict get [short::figures [short_wave holds 1]] holds] 1 0 "one hold"
+}
+
+harness::check "ringing after the removal reads its peak-to-peak" {
+    set calm [short::figures [short_wave]]
+    if {[dict get $calm removal_ring_mv] > 0.2} { error "a smooth decay reads [dict get $calm removal_ring_mv] mV" }
+    set ringing [short::figures [short_wave ripple 5e-3]]
+    harness::near [dict get $ringing removal_ring_mv] 10.0 0.3 "5 mV of ripple"
+    set smaller [short::figures [short_wave ripple 2.5e-3]]
+    harness::near [dict get $smaller removal_ring_mv] 5.0 0.2 "2.5 mV of ripple"
 }
 
 harness::check "the peak is the higher of two bumps in either order" {
