@@ -2,8 +2,7 @@
 .subckt restart VIN GND LIMIT_H ENABLE_H RUN_H VBN VBP HOLD_H HOLDB_H OPEN_H OPENB_H REPORT_H
 
 * qualifying timer, discharged while the limit's flag is high
-* About 5 us from VIN to the set threshold, longer than the soft start's charging current
-* holds the flag into a 10 mA load. It recovers in about 2 us once the flag falls.
+* About 5 us from VIN to the set threshold, and about 2 us back once the flag falls.
 xqual_cap QUALIFY GND cap_cmim w=31u l=31u
 xqual_sink QUALIFY LIMIT_H QUAL_ENABLE GND sg13_hv_nmos w=1u l=0.45u ng=1
 xqual_enable QUAL_ENABLE ENABLE_H QUAL_SINK GND sg13_hv_nmos w=1u l=0.45u ng=1
