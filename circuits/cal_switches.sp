@@ -31,9 +31,7 @@ xss_byp_p BYP SS_BYPB_H VREF VIN sg13_hv_pmos w=8u l=0.4u ng=2
 xss_open_n SS OPENB_H BYP GND sg13_hv_nmos w=8u l=0.45u ng=2
 xss_open_p SS OPEN_H BYP VIN sg13_hv_pmos w=8u l=0.4u ng=2
 
-* soft start held near ground in a restart
-* The 400 kOhm resistor's 3 uA leaves SS some tens of millivolts up, so the amplifier keeps
-* asking for current into a short rather than drifting with its offset.
+* soft start held near ground in a restart, so that the next ramp starts from the bottom
 xss_hold SS HOLD_H GND GND sg13_hv_nmos w=1u l=1u ng=1
 
 * OUT preset to VMID

@@ -53,7 +53,7 @@ xlslim VIN VDDL GND REPORT_H LIMIT level_down
 * A flag held for about 5 us holds the pass device off and the soft start discharged, and
 * once it falls, releases them on a timer, so that a short with CLK stopped ends in a
 * soft start. RESTART_ON low leaves the limit alone, for the limit bench.
-xrestart VIN GND LIMIT_H RESTART_ON RUN_H VBN VBP HOLD_H HOLDB_H OPEN_H OPENB_H REPORT_H restart
+xrestart VIN GND LIMIT_H RESTART_ON RUN_H RUNB_H VBN VBP HOLD_H HOLDB_H OPEN_H OPENB_H REPORT_H restart
 
 * wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe
 * GATE: 500 um across the pass array; OUT: 80 um from the drawn OTA to the buffer and

@@ -39,8 +39,9 @@ proc short::time_above {times values level from to} {
 # measure the short's waveforms
 # The short lasts while its control is above one half, and the logic levels are read at
 # half of VDDL, taken from the clock's highest value. The limit is the mean pass current
-# over one microsecond that ends 0.1 us before RUN first falls in the short, or before the
-# removal when RUN never falls, so that the pass device's turn-off is left out. A shorter
+# over one microsecond that ends 0.1 us before RUN first falls or the restart first holds
+# in the short, or before the removal when neither happens, so that the pass device's
+# turn-off is left out. A shorter
 # overload is read from its start. The settled level is the mean over the last 2 us, and
 # the recovery counts from the removal to the last moment outside 1% of it. READY's time
 # counts from the removal to its last rise, and is zero when READY stays high. The output's
@@ -62,10 +63,10 @@ proc short::figures {columns} {
     set run [dict get $columns run]
     set falls [short::crossings $times $run $half fall $t_short $t_removal]
     set pass [dict get $columns pass]
-    if {[llength $falls]} {
-        set t_limit [lindex $falls 0]
-    } else {
-        set t_limit $t_removal
+    set holds [short::crossings $times [dict get $columns hold] 1.0 rise $t_short $t_removal]
+    set t_limit $t_removal
+    foreach first [list [lindex $falls 0] [lindex $holds 0]] {
+        if {$first ne "" && $first < $t_limit} { set t_limit $first }
     }
     set from [expr {max($t_short, $t_limit - 1.1e-6)}]
     set to [expr {$t_limit - 0.1e-6}]
@@ -90,7 +91,7 @@ proc short::figures {columns} {
         i_short_avg_ma [expr {1e3 * [transient::mean $times [dict get $columns ivin] $t_short $t_removal]}] \
         retries [llength $falls] \
         flag_rises [llength [short::crossings $times [dict get $columns limit] $half rise $t_short $t_removal]] \
-        holds [llength [short::crossings $times [dict get $columns hold] 1.0 rise $t_short $t_removal]] \
+        holds [llength $holds] \
         ready_short_us [expr {1e6 * [short::time_above $times $ready $half [expr {$t_short + 2e-6}] $t_removal]}] \
         vout_before_v [transient::mean $times $vout [expr {$t_short - 2.1e-6}] [expr {$t_short - 0.1e-6}]] \
         out_removal_v [transient::at $times [dict get $columns out] $t_removal] \

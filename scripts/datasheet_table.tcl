@@ -66,6 +66,16 @@ set lines {
         "at most 40 (project)"
     {short_peak} "Peak output after a short" "removal after 50 us, CLK running" V max
         "at most 2.6 (project)"
+    {short_ringing short_stopped_ringing} "Ringing after a short" "peak-to-peak about a 1 us average, CLK running and stopped" mV max
+        "at most 2 (project)"
+    {short_stopped_current} "Input current in a short, CLK stopped" "averaged over 50 us, with the analog restart" mA max
+        "at most 20 (project)"
+    {short_stopped_recovery} "Recovery after a short, CLK stopped" "removal to within 1%" us max
+        "at most 40 (project)"
+    {short_stopped_peak} "Peak output after a short, CLK stopped" "removal after 50 us" V max
+        "at most 2.6 (project)"
+    {short_stopped_flag_rises} "Rises of LIMIT in a short, CLK stopped" "over 50 us" "" max
+        "at most 6 (project)"
     {limit_margin} "Current limit phase margin" "loop opened at the pull's gate, VOUT shorted" deg min
         "at least 45 (project)"
     {undershoot} "Undershoot" "0.1 to 5 mA step, 1 us edge" mV max

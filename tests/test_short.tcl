@@ -9,7 +9,8 @@ source [file join [file dirname [info script]] .. lib short.tcl]
 # 2.55 V over 5 us after the removal and decays to 2.5 V with a 4 us time constant; when a
 # second bump is given, a second peak of that height follows at 80 us. A ripple adds a
 # 4 MHz sine of that amplitude from 70 to 78 us. The sink carries a 3 mA triangle around
-# 66 us. With holds set, the restart's hold is at 3.3 V from 30 to 36 us.
+# 66 us. With holds set, the restart's hold is at 3.3 V from 30 to 36 us, and the pass
+# current is nothing in the hold and 12 mA after it.
 proc short_wave {args} {
     set options [dict merge {retries 1 bump 0.0 first 2.55 stop 0 ready_end 1.2 ripple 0.0 holds 0} $args]
     set columns [dict create]
@@ -28,6 +29,9 @@ proc short_wave {args} {
                 set pass [expr {24e-3 + 6e-3 * exp(-($us - 20.0) / 0.5)}]
             } else {
                 set pass 24e-3
+            }
+            if {[dict get $options holds] && $us >= 30.0} {
+                set pass [expr {$us < 36.0 ? 0.0 : 12e-3}]
             }
         }
         set vout 2.5
@@ -88,6 +92,13 @@ harness::check "limit, average, retries and recovery of a known short" {
 
 harness::check "a restart's hold is counted" {
     harness::near [dict get [short::figures [short_wave holds 1]] holds] 1 0 "one hold"
+}
+
+harness::check "without a retry the limit is read before the restart's hold" {
+    # the hold rises at 30 us, so the limit is the mean from 28.9 to 29.9 us
+    set result [short::figures [short_wave retries 0 holds 1]]
+    harness::near [dict get $result i_limit_ma] 24.0 0.01 "limit before the hold"
+    harness::near [dict get $result retries] 0 0 "retries"
 }
 
 harness::check "ringing after the removal reads its peak-to-peak" {
