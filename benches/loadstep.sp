@@ -28,6 +28,11 @@ vload LOAD 0 pwl(0 0.1 20u 0.1 21u 5)
 bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 
 .control
+* The enabled macro still has nodes held only by leakage (between open switches of the
+* calibration path), and since the restart was added Newton's method ran to NaN at the
+* operating point of some crossings and mismatch samples. Give each node a 1 TOhm path to
+* ground, as the decks that start with EN low do; it draws picoamperes.
+option rshunt=1e12
 set num_threads=1
 tran 5n 60u
 meas tran ibias avg i(vbias) from=15u to=19u

@@ -27,6 +27,11 @@ resr COUT 0 10m
 bload VOUT 0 i = 10m * tanh(v(VOUT) / 50m)
 
 .control
+* The enabled macro still has nodes held only by leakage (between open switches of the
+* calibration path), and since the restart was added Newton's method ran to NaN at the
+* operating point of some crossings and mismatch samples. Give each node a 1 TOhm path to
+* ground, as the decks that start with EN low do; it draws picoamperes.
+option rshunt=1e12
 set num_threads=1
 op
 let vout_dc = v(VOUT)

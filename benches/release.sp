@@ -33,6 +33,11 @@ bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 .nodeset v(VOUT)=2.5 v(xdut.xcore.xbuf.WINDUP)=0
 
 .control
+* The enabled macro still has nodes held only by leakage (between open switches of the
+* calibration path), and since the restart was added Newton's method ran to NaN at the
+* operating point of some crossings and mismatch samples. Give each node a 1 TOhm path to
+* ground, as the decks that start with EN low do; it draws picoamperes.
+option rshunt=1e12
 set num_threads=1
 save v(VOUT) v(LOAD) v(xdut.OUT) v(xdut.xcore.LAG) v(xdut.GATE) i(vbias) @n.xdut.xcore.xsink.xsink.nsg13_hv_nmos[ids]
 

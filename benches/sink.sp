@@ -50,6 +50,11 @@ iforce 0 VOUT dc {state == 1 ? 1m : (state == 2 ? 10.05m : 0)}
 .nodeset v(VOUT)=2.5 v(xdut.xbuf.WINDUP)=0
 
 .control
+* The enabled macro still has nodes held only by leakage (between open switches of the
+* calibration path), and since the restart was added Newton's method ran to NaN at the
+* operating point of some crossings and mismatch samples. Give each node a 1 TOhm path to
+* ground, as the decks that start with EN low do; it draws picoamperes.
+option rshunt=1e12
 set num_threads=1
 save v(VOUT) v(FB) v(FB_SINK) v(OUT) v(PULL) i(vin) i(vinj_fb) i(vinj_pull)
 let forced_a = @iforce[dc]

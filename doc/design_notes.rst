@@ -631,9 +631,10 @@ there. The limit's own spread over 20 mismatch samples was about 5% (one sigma) 
 operating-point probe of the first limit, so the two meet only in the far tails. Where
 they meet, the limit clips the soft start for less than the four cycles that start a
 retry, which only slows the ramp. ``doc/short_sweep.rst`` (``make
-short-sweep``) removes the short at five instants across one retry period at ff_hot and
-runs the short with CLK stopped after READY. It runs outside CI, because each run clocks
-the logic for its whole length and costs 150 to 230 CPU-seconds.
+short-sweep``) removes the short at eight instants across one retry period at ff_hot, and
+at six across the analog restart with CLK stopped after READY. It runs outside CI,
+because each run clocks the logic for much of its length and costs 150 to 250
+CPU-seconds.
 
 Peak after a short removed within the qualifying cycles
 --------------------------------------------------------
@@ -681,27 +682,160 @@ once it has risen past 2.5 V, while OUT swings by up to 0.8 V. The bench now pri
 ``removal_ring_mv``, the peak-to-peak of VOUT about its 1 us moving average from half a
 microsecond after the peak: 12.7 mV at tt, 2.7 at ss_cold and 26.8 at ff_hot, against 0.1
 mV or less after a load release. The same burst follows the short with CLK stopped after
-READY (``make short-sweep``). The pass device still sources the limit when VOUT arrives,
-and the sink conducts, which is state 4 of the sink bench, where the sink and its pull
-have no margin (``sink_pm_deg``). The burst ends when OUT has come back up and the pass
-current has fallen. With the clock running, the logic's retry presets OUT before the
-release, and neither the short bench nor the short sweep shows any ringing. The row
-``limit_removal_ringing`` (at most 2 mV) is missed and stands in ``signoff/pending``. It
-is mended only with a pull that keeps its margin while the pass device conducts, the open
-problem of the sink's states 3 and 4.
+READY (``make short-sweep`` on commit 84c5a5f). The pass device still sources the limit
+when VOUT arrives, and the sink conducts, which is state 4 of the sink bench, where the
+sink and its pull have no margin (``sink_pm_deg``). The burst ends when OUT has come back
+up and the pass current has fallen. With the clock running, the logic's retry presets OUT
+before the release, and neither the short bench nor the short sweep shows any ringing.
+With CLK stopped, the analog restart of the next section now does the same, so the macro
+reaches this state only when an overload ends between LIMIT rising and the restart's
+hold. The short sweep removes the short there at ff_hot and reads 0.25 mV of ringing at
+most. The limit bench holds the restart off (``RESTART_ON`` low), so that it still
+measures the state itself. The row ``limit_removal_ringing`` (at most 2 mV) is missed and
+stands in ``signoff/pending``. It is mended only with a pull that keeps its margin while
+the pass device conducts, the open problem of the sink's states 3 and 4.
 
-Clock and the retry
--------------------
+Restart without the clock
+-------------------------
 
 The retry counts CLK edges, and the datasheet lets CLK stop after READY, as the start-up
-bench does to keep its cost down. With CLK stopped, a 50 us short at tt holds the pass
-device at the limit without a retry (18.9 mA from VIN) and VOUT peaks at 2.624 V on
-removal, with the lag node still wound down (``short`` bench with ``clock_cycles=32``).
-Requiring CLK whenever RUN is high would make every bench run the clock to its end. A
-start-up run at tt with the clock running to 115 us took 200 CPU-seconds against 95 with
-it stopped after 32 cycles (ngspice alone on the tt deck of commit 56d5533), and the start-up bench runs 43 times in CI, which would take
-CI past its 200 CPU-minute budget. Neither a recovery that works without CLK nor a cheaper
-start-up bench has been designed yet, so this stays open in ``signoff/pending``.
+bench does to keep its cost down. With CLK stopped, a 50 us short at tt held the pass
+device at the limit without a retry (18.9 mA from VIN). OUT and the lag node wound down to
+0.04 and 0.08 V, and VOUT peaked at 2.625 V on removal and rang (``short`` bench with
+``clock_cycles=32``, commit b8f7e5c). Requiring CLK whenever RUN is high would make every
+bench run the clock to its end. A start-up run at tt with the clock running to 115 us took
+200 CPU-seconds against 95 with it stopped after 32 cycles, and the start-up bench runs 43
+times in CI, which would take CI past its 200 CPU-minute budget. The recovery was
+therefore made to work without CLK.
+
+``circuits/restart.sp`` repeats the logic's retry in analog form. A qualifying capacitor
+is discharged by a fraction of a bias unit while the limit's flag is high and recharged
+when it falls, so a flag held for about 5 us sets the restart. Once set, a second timer
+capacitor is pulled to VIN. While it stays above VIN less a PMOS threshold the restart
+holds OUT and the lag node at VPH (the pass device off), holds the soft-start node near
+ground and opens the soft-start bypass. Once the flag has fallen, a quarter of a bias
+unit discharges the timer. The hold ends 8 to 12 us later, and the soft start then ramps
+with the lag node at the light-load level, as after calibration, until the timer falls
+below an NMOS threshold and closes the bypass 12 to 18 us later. While the short lasts
+this repeats.
+The logic sees LIMIT through the hold too, so with CLK running it always starts its own
+retry, whichever acts first, and READY falls as before. A start-up into a constant 10 mA
+load at ss_cold, which no row covers, never raised the flag (the start-up deck run with
+ngspice alone, the load at 10 mA from time zero, commit b36e8e0). At rest the qualifying
+timer sits at VIN and the wait timer at ground, and the cell draws no current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt (``short`` with CLK stopped, ``signoff sim``)
+     - Outcome
+   * - Timer charged from a single PMOS of 10 um, then two of 2 um in series, then one
+       of 1 by 2 um
+     - The regulator's operating point failed (NaN at every node from the first gmin
+       step), first with a shorted output and then in the stability bench, in a
+       ``.ci/run`` of commit be59704 that was stopped once the failures showed. Each time the weak PMOS source rested at VIN with
+       no drain-source voltage. The timer now rests at ground and is discharged by an
+       NMOS. Kept
+   * - Qualifying timer left floating while the restart is held off
+     - The limit bench's operating point with the output shorted failed at ss_cold. A
+       PMOS now holds it at VIN while the restart is off. Kept
+   * - Both timers at rest as above
+     - The ``.ci/run`` of commit 31ad9e8 still lost the operating point in two decks:
+       ``sink`` at ss_cold (all four states, so that states 3 and 4 had no set point)
+       and ``psrr`` at ff_hot with 2.9 V and 105 C, again NaN at every node. With the
+       restart's outputs cut off, removing either its qualifying or its set stage let
+       the sink deck converge in 7 s, and so did a smaller gmin. No node of the cell is
+       left undefined in that state, so the cause is the enabled macro's nodes held only
+       by leakage (between open switches of the calibration path), which leave Newton's
+       method on an edge that any added device can tip; a ``release`` run of a trial sink
+       (below, Release peak over mismatch) lost one mismatch sample's operating point in
+       the same way. Every deck that starts enabled (``sink``, ``psrr``, ``release``,
+       ``loadstep``, ``dropout``, ``stability``) now gives each node 1 TOhm to ground
+       (``rshunt=1e12``), as the decks that start with EN low do. Kept
+   * - Qualified for 4 us, pass device held off by the lag node at VPH
+     - At tt an analog retry every 16 us, 10.2 mA averaged, 2.501 V after removal. The
+       logic's retry could lose the race while READY stayed high. Qualification made
+       longer, then the logic given the hold as LIMIT
+   * - Lag node held at the light-load level as soon as the flag rose
+     - Clean at tt and ss_cold (2.521 V), but at ff_hot the lag node pulled up to that
+       level turned the pass device below the limit. The flag then toggled every 2.6 us
+       (18 rises in 50 us) and the restart never set. Dropped
+   * - Lag branch opened while the flag is high
+     - OUT, unloaded by Rp, fell to ground at once, and the pass current jumped to
+       62 mA at ff_hot before the limit caught it. At ss_cold the removal peaked at
+       2.604 V. Dropped
+   * - Qualified for 5 us, OUT and the lag node at VPH in the hold, LIMIT raised
+       through the hold
+     - Kept. Figures below
+
+With CLK stopped after READY the input current over a 50 us short is 12.2 mA at tt,
+15.1 mA at ss_cold and 11.8 mA at ff_hot, and LIMIT rises three to four times. After the
+removal at 80.5 us VOUT peaks at 2.501, 2.521 and 2.540 V and rings by 0.07 mV or less.
+With CLK running the restart never holds (``holds`` = 0), and the short bench's figures
+are as before (``signoff sim`` runs of commit RESTART_COMMIT). ``make short-sweep``
+removes the short at six instants across the restart at ff_hot (``doc/short_sweep.rst``).
+Each restart starts from the soft start, so the pass current again passes the limit for
+about 2 us, 31 mA at tt and 40 mA at ss_cold, as in the logic's retry. The analog restart
+costs about 4,100 um2, most of it in the two timer capacitors.
+
+Release peak over mismatch
+--------------------------
+
+The ``.ci/run`` of commit 31ad9e8 missed ``release_peak_mismatch``: 2.6061 V in mismatch
+sample 3 at ff_hot with the 100 ns edge, against the row's 2.6 V. The restart's and the
+limit's devices change the order in which the fixed seed draws each device's mismatch, so
+the 20 samples are not those of earlier runs (whose worst was 2.597 V), and the nominal
+peak had risen from 2.574 to 2.581 V with the limit's devices on the gate. Over the 20
+samples the peak spreads from 2.5665 to 2.6061 V (sigma 12 mV) and follows the sink's
+current while regulating: every sample above 2.58 V regulates with the sink at 5 to
+16 nA, near its leakage floor, and every sample below 2.575 V with 39 to 275 nA. The sink reaches
+10 uA 95 ns after the release in sample 5 (at 2.544 V) and 165 ns after it in sample 3
+(at 2.599 V). The detector's offset is only a few millivolts, but it sets how deep node A
+sits in the dead zone of the cross-coupled loads, and from deep in it node A has to climb
+its whole swing with a current that grows only as VOUT ramps. The peak's spread is that
+delay times VOUT's slope, so the architecture's budget (the trip at +3 sigma with the
+rise until 10 mA, at most 2.59 V) is not met either: the nominal 2.581 V plus three sigma
+is 2.617 V. Attempts, each ``signoff sim signoff/kilvane.toml release --corner ff_hot
+--at edge=1e-7 --samples 20`` on a copy of commit 31ad9e8 with the sink changed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Peak, nominal and over 20 samples (V)
+     - Outcome
+   * - Loads and copy at four times the area (20/2 um diodes, 14/2 um cross pair)
+     - 2.6114; 2.6002 to 2.6313 (sigma 9.8 mV)
+     - Offset down, but node A's capacitance slows the detector. Dropped
+   * - Loads and copy at twice the area (14/1.4 um)
+     - 2.5929; 2.5803 to 2.6160 (sigma 10.8 mV)
+     - Dropped, as above
+   * - Loads and copy at a quarter of the area (5/0.5 um)
+     - 2.5738; 2.5393 to 2.6031 (sigma 18.8 mV)
+     - Faster, but the spread grows, and the dip reaches 2.4854 V. Dropped
+   * - Loads and copy at half the area (7/0.7 um)
+     - 2.5741; one sample's operating point failed (the NaN of the restart's section)
+     - Dropped
+   * - Tail raised to 3 uA
+     - 2.5674; 2.5477 to 2.5930
+     - Detector at 3.06 uA at ff_hot, against ``sink_detector``'s 3 uA. Dropped
+   * - Tail at 3 uA and the pair at 8 against 6 units
+     - 2.5495; 2.5325 to 2.5678
+     - The sink conducts 389 nA while regulating at ff_hot, against ``sink_idle``'s
+       100 nA. Dropped
+   * - Tail raised to 2.5 uA
+     - 2.5732; 2.5567 to 2.5986
+     - Meets the row by 1.4 mV, but the sink's margin with 10 mA forced (state 2) falls
+       to 11.2 degrees at ss_cold, 21.3 at tt and 35.3 at ff_hot, against the row's 45
+       (86.4 degrees at ss_cold before). Dropped
+   * - A capacitor of 1 pF, then 0.5 pF, from VOUT to node A, to lift it by VOUT's slope
+     - 2.6149 and 2.6050; up to 2.6700 and 2.6519
+     - The capacitor loads node A more than it lifts it. Dropped
+
+The sink is kept as it was, and ``release_peak_mismatch`` stands in ``signoff/pending``
+with its best figure. A detector whose delay does not depend on the depth of its dead
+zone (a current, not a voltage, injected by VOUT's slope, or a dead zone made by a
+standing offset current in place of the cross-coupled loads) is the next design step.
 
 Stress on the wind-up detector
 ------------------------------
