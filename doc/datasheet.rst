@@ -77,8 +77,8 @@ Pins
    * - CLK
      - input
      - VDDL
-     - 1 MHz calibration clock. It may stop once READY is asserted, but the retry after
-       a short needs it (see Current limit and short).
+     - 1 MHz calibration clock. It may stop once READY is asserted. A short is then
+       ended by an analog restart (see Current limit and short).
    * - EN
      - input
      - VDDL
@@ -204,7 +204,7 @@ where it is until the clock runs again.
 
    Start-up at tt with 10 uA, followed by a 10 mA step (transistors, OTA and trim DAC
    extracted, logic in Icarus through d_cosim). From the start-up waveforms at tt of the
-   ``make check`` run of commit 902f9b5. The bench stops CLK at 32 us, after READY.
+   ``make check`` run of commit 283ec8c. The bench stops CLK at 32 us, after READY.
 
 Load release
 ------------
@@ -217,7 +217,7 @@ with VOUT above a set point: about 100 nA at 2.514 V (ff_hot) to 2.528 V (ss_col
 its current lifts the error amplifier's output, which turns the pass device down. That
 pull stops near OUT's light-load level, so the loop takes over again without winding
 up. The detector draws 2 uA from VIN, and while the output regulates the sink conducts at
-most 14 nA at ff_hot. The sink is off while EN is low and during calibration.
+most 9 nA at ff_hot. The sink is off while EN is low and during calibration.
 
 After a 10 mA to 10 uA release with a 100 ns edge at ff_hot, VOUT peaks at 2.581 V and
 the sink's current rises once, to 4.9 mA, and falls back without switching. The pull
@@ -274,12 +274,12 @@ low.
      - 24
      - mA
    * - Input current averaged over a 50 us short, with the retries
-     - 6.7
-     - 7.4
+     - 6.3
+     - 7.1
      - 8.6
      - mA
    * - Output within 1% after the short is removed at 80.5 us
-     - 6.8
+     - 7.9
      - 9.4
      - 19.0
      - us
@@ -300,14 +300,51 @@ the limit only after the soft start, because OUT moves down slowly through the l
 so READY can rise for about 3 us in each retry period before LIMIT drops it again. Use
 READY with that in mind if your system treats it as a power-good signal.
 
-The retry counts clock edges, so keep CLK running if the output must recover from a short
-by itself. With CLK stopped after READY, a short holds the pass device at the limit for as
-long as it lasts (18.9 mA from VIN at tt), and when the short is removed VOUT peaks at
-2.624 V and rings at about 6 MHz, 13 mV peak-to-peak at tt and 27 mV at ff_hot, for 6 to
-8 us before the loop recovers.
+If CLK has stopped after READY, an analog restart in the regulator ends a short in the
+same way. Once the limit has acted for about 5 us, the pass device is held off and the
+soft start is discharged. The hold lasts 9 to 12 us, and LIMIT stays high through it.
+When the hold ends, LIMIT falls and the soft start runs again with the lag node at its
+light-load level. While the short lasts this repeats every 20 us at tt and ss_cold and
+every 32 us at ff_hot, where the soft start reaches the limit later. READY stays high
+throughout, because the logic is not clocked. If CLK starts again during a short, the
+logic sees LIMIT and retries as described above.
 
-The figures are from the ``limit`` and ``short`` benches (``signoff sim``, commit e097a6c,
-the OTA and trim DAC extracted). The current at the start of a short couples through the
+.. list-table:: Short with CLK stopped after READY, 50 us through 0.1 Ohm at 10 uA
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Input current averaged over the short
+     - 10.1
+     - 10.3
+     - 10.5
+     - mA
+   * - Rises of LIMIT in the short
+     - 3
+     - 3
+     - 2
+     -
+   * - Output within 1% after the short is removed at 80.5 us
+     - 16.6
+     - 17.6
+     - 9.2
+     - us
+   * - Peak output after the removal
+     - 2.501
+     - 2.504
+     - 2.502
+     - V
+
+An overload that ends before the restart's hold leaves the pass device at the limit with
+OUT wound down, as one that ends within the logic's qualifying cycles does. At ff_hot the
+highest peak found is 2.599 V, after an overload of 3 us that ends before LIMIT rises
+(``doc/short_sweep.rst``).
+
+The figures are from the ``limit`` and ``short`` benches in the ``make check`` run of
+commit 283ec8c (the OTA and trim DAC extracted). The current at the start of a short couples through the
 pass device's gate faster than any limit can act. In each retry the limit's capacitor
 delays it by 1 to 4 us while OUT falls, so the pass current passes the limit before it is
 held. ``doc/short_sweep.rst`` gives the short removed at
@@ -316,7 +353,7 @@ instants across one retry period at ff_hot.
 Electrical characteristics
 --------------------------
 
-The table below is generated from the ``make check`` run of commit 902f9b5 (``.ci/run`` on
+The table below is generated from the ``make check`` run of commit 283ec8c (``.ci/run`` on
 a clean clone). It gives the least, typical and greatest value of each figure over the three
 corners (tt at 3.3 V and 27 C, ss_cold at 2.9 V and -40 C with worst-case passives,
 ff_hot at 3.6 V and 105 C with best-case passives), over the crossings that a row names,
@@ -441,8 +478,14 @@ Area
    * - Overshoot sink, its detector and the pull
      - 900 um2
      - estimate
+   * - Current limit, its 4.5 pF pole and the pull on the pass gate
+     - 3,400 um2
+     - estimate
+   * - Analog restart and its two timer capacitors (1.4 and 4.5 pF)
+     - 4,200 um2
+     - estimate
    * - Total with 20% for wiring
-     - about 0.11 mm2
+     - about 0.12 mm2
      - estimate
 
 The estimates take each device's drawn dimensions from its schematic with the spacing that

@@ -673,6 +673,15 @@ node a 1 TOhm path to ground, as the start-up and disabled benches do, and the f
 circuit then settles at every corner (VOUT 0.08 to 0.18 V, the sink at 7 to 18 mA, row
 ``sink_idle`` missed at all six points). The unfaulted figures did not move.
 
+The analog restart took that settling away again. In the ``make check`` run of commit
+283ec8c the faulted circuit found no operating point at tt at both loads and at ss_cold
+with 10 uA. With LIMIT high the restart's hold and release form a relaxation cycle, so the
+faulted regulator has no DC solution at all, and no option of the deck can give it one.
+The fault now names ``quiescent_current``: the ``iq`` bench is a transient from enable,
+and with the fault it reads 8,928 uA at tt against 100 uA (``signoff sim`` with the patch
+applied to a copy of commit 283ec8c). That one run costs about 4 CPU-minutes, against the
+10 that the six failing stress runs took.
+
 Ringing after a short removed without a retry
 ---------------------------------------------
 
@@ -768,11 +777,11 @@ timer sits at VIN and the wait timer at ground, and the cell draws no current.
        through the hold
      - Kept. Figures below
 
-With CLK stopped after READY the input current over a 50 us short is 12.2 mA at tt,
-15.1 mA at ss_cold and 11.8 mA at ff_hot, and LIMIT rises three to four times. After the
-removal at 80.5 us VOUT peaks at 2.501, 2.521 and 2.540 V and rings by 0.07 mV or less.
-With CLK running the restart never holds (``holds`` = 0), and the short bench's figures
-are as before (``signoff sim`` runs of commit RESTART_COMMIT). ``make short-sweep``
+With CLK stopped after READY the input current over a 50 us short is 10.1 mA at tt,
+10.3 mA at ss_cold and 10.5 mA at ff_hot, and LIMIT rises three times (twice at ff_hot).
+After the removal at 80.5 us VOUT peaks at 2.501, 2.504 and 2.502 V and rings by 0.035 mV
+or less. With CLK running the restart never holds (``holds`` = 0), and the short bench's
+figures are as before (``make check`` run of commit 283ec8c). ``make short-sweep``
 removes the short at six instants across the restart at ff_hot (``doc/short_sweep.rst``).
 Each restart starts from the soft start, so the pass current again passes the limit for
 about 2 us, 31 mA at tt and 40 mA at ss_cold, as in the logic's retry. The analog restart

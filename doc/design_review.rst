@@ -269,8 +269,8 @@ a row names the ``make check`` run.
        current fed into GATE.
      - serious
      - A designed current limit near 17 mA, with a retry in the logic (D1).
-     - ``limit`` and ``short`` at every corner: 16.7 to 18.1 mA, 6.7 to 8.6 mA averaged
-       over a 50 us short (commit e097a6c). Met.
+     - ``limit`` and ``short`` at every corner: 16.7 to 18.1 mA, 6.3 to 8.6 mA averaged
+       over a 50 us short (``make check`` run of commit 283ec8c). Met.
    * - E3
      - ff_hot, 10 mA to 10 uA with a 100 ns edge: 2.695 V peak and 72.5 us to 1%,
        because the pass device cannot sink.
@@ -305,8 +305,9 @@ a row names the ``make check`` run.
        the pass device still carries the limit, and VOUT would rise to about 3.5 V.
      - serious
      - The limit's flag reaches the logic, which drops RUN, waits and reruns the release.
-     - ``short`` at every corner: peak 2.503 V at most after the removal, within 1% after
-       19.0 us at most (commit e097a6c). Met while CLK runs (H4).
+     - ``short`` at every corner: peak 2.503 V at most after the removal, within 1%
+       after 19.0 us at most, with CLK running, and 2.504 V and 17.6 us with
+       CLK stopped (``make check`` run of commit 283ec8c). Met.
    * - D2
      - ff_hot, 100 ns edge: a trip 30 to 60 mV above 2.5 V plus 100 ns at 1 V/us gives
        2.63 to 2.66 V before the regulated error is added.
@@ -367,9 +368,9 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - moderate
      - The sink bench aims the main loop 30 mV above the sink's set point and prints
        ``sink_vin_ma`` and the margins.
-     - ``sink`` states 3 and 4 in the ``make check`` run of commit 902f9b5. State 3
-       holds at tt (52.6 degrees) but not at ss_cold (17.2), and state 4 misses (-50.1 at
-       tt, -100.1 at ss_cold, 5.0 at ff_hot). Both are listed in ``signoff/pending``.
+     - ``sink`` states 3 and 4 in the ``make check`` run of commit 283ec8c. State 3
+       holds at tt (52.6 degrees) but not at ss_cold (17.1), and state 4 misses (-50.4 at
+       tt, -100.4 at ss_cold, 4.9 at ff_hot). Both are listed in ``signoff/pending``.
    * - G3
      - Every corner: VOUT stays outside 10 mV for 25 to 35 us after the 10 mA step.
      - moderate
@@ -412,11 +413,15 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - CLK stopped after READY, then a short: the retry counts clock edges, so the pass
        device stays at the limit for as long as the short lasts.
      - serious
-     - Open. The datasheet says that the retry needs CLK, and the short bench runs the
-       case: 18.9 mA from VIN and a 2.624 V peak on removal at tt. Requiring CLK would
-       double the start-up bench's cost (design notes, Clock and the retry).
-     - ``make short-sweep``; listed in ``signoff/pending``. Without the retry the
-       removal also rings (row ``limit_removal_ringing``, missed, design notes).
+     - An analog restart (``circuits/restart.sp``): LIMIT held for about 5 us holds the
+       pass device off and the soft start discharged, and a timer runs the soft start
+       again 8 to 12 us after LIMIT falls. LIMIT stays high through the hold, so a
+       clocked logic still retries. CLK may still stop after READY (design notes,
+       Restart without the clock).
+     - ``short`` with CLK stopped after READY, rows ``short_stopped_*`` at every corner:
+       10.5 mA averaged over the short at most, peak 2.504 V, ringing
+       0.035 mV (``make check`` run of commit 283ec8c). ``make short-sweep``: six removal
+       instants across the restart at ff_hot, highest peak 2.5985 V. Met.
    * - H5
      - ff_hot: a short removed within the qualifying cycles or the soft start, or an
        overload shorter than the qualification, leaves the pass device at the limit with
@@ -424,6 +429,6 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - serious
      - The limit lowered to about 17 mA, so the sink and its pull hold the excess; LIMIT
        counts whenever RUN is high, over four cycles in the soft start.
-     - ``make short-sweep`` at ff_hot: highest peak 2.598 V, for a 3 us overload that
-       ends before LIMIT rises. Met by 2 mV, without mismatch. Outside CI for its cost;
-       listed in ``signoff/pending``.
+     - ``make short-sweep`` at ff_hot (commit b36e8e0): highest peak 2.5985 V, for a
+       3 us overload that ends before LIMIT rises, with CLK running or stopped. Met by
+       1.5 mV, without mismatch. Outside CI for its cost; listed in ``signoff/pending``.

@@ -52,8 +52,10 @@ A current limit holds the pass device near 17 mA in an overload or a short. A mi
 the sense copy is compared with one bias unit, and above it a PMOS pulls the pass gate up
 and the flag LIMIT goes to the logic. Once LIMIT has held for two clock cycles (four in
 the soft start), the logic drops RUN, waits 16 cycles with the trim code kept, and runs
-the release again, repeating while the short lasts. The retry counts CLK edges, so the
-output recovers from a short by itself only while CLK runs.
+the release again, repeating while the short lasts. With CLK stopped after READY, an
+analog restart does the same from its own timers: a flag held for about 5 us holds the
+pass device off and the soft start discharged until 8 to 12 us after the flag falls, and
+then runs the soft start again.
 
 The OTA and the trim DAC are drawn by a Magic script from the kit's device generators
 (`layout/`), and every row simulates them as extracted from their layouts. The
@@ -75,78 +77,86 @@ analog row simulates the OTA and the trim DAC as extracted from their layouts
 such a mix "on the schematic". The model row compares the Verilog-A model, fitted at each
 corner, with the transistors. The logic rows come from Icarus and from the stock OpenROAD
 flow, which times its own slow and fast corners. The table is `spec/table.md` of the
-`signoff run signoff/kilvane.toml` inside the `make check` run of commit 902f9b5, made by
-`.ci/run` on a clean clone with an empty HOME, which exited 0 in 25.2 minutes on 8 cores
-with nothing else running and used 157.1 CPU-minutes (user 155.8, sys 1.2; the spec check
-20.8 minutes, the five planted faults 3.8 minutes). That run ended SIGNOFF OPEN for
-`signoff/kilvane.toml`, because two rows are missed and stand in `signoff/pending`: the
-overshoot sink's margin with the main loop aimed above it (`sink_pm_deg`), and the
-output's ringing after a short removed without the logic's retry
-(`limit_removal_ringing`). It ended SIGNOFF PASS for
-`signoff/ota.toml` and `signoff/trim_dac.toml`. Every planted fault was caught: the crossed
-comparator inputs by `output_error` (33.0 to 36.4 mV), the lag capacitor returned to
-ground by `model_psrr`, the strobe gate registered on the rising edge by
-`logic_failures`, the overshoot sink's gate wired to its second stage's diode by
-`sink_idle`, the current limit's mirror drawn at the sense diode's channel length by
-`limit_current_cold` (1.15 mA), and the DAC unit drawn as a dummy by LVS. The rows from
+`signoff run signoff/kilvane.toml` inside the `make check` run of commit 283ec8c, made by
+`.ci/run` on a clean clone with an empty HOME. Its spec check ended open, because three
+rows are missed and stand in `signoff/pending`: the overshoot sink's margin with the main
+loop aimed above it (`sink_pm_deg`), the output's ringing after a short removed without
+the logic's retry or the analog restart (`limit_removal_ringing`), and the peak after a
+release in one of the 20 mismatch samples at ff_hot (`release_peak_mismatch`, 2.6061 V).
+That run failed on one planted fault, the overshoot sink's gate wired to its second
+stage's diode. With the analog restart in, the faulted regulator has no operating point
+in half of the `stress` runs, so `sink_idle` gave no value there. The fault now names
+`quiescent_current`, which the `iq` transient measures. The run took 33.8 minutes on 8
+cores and used 211.1 CPU-minutes (user 209.8, sys 1.2), with three single-threaded layout
+jobs sharing the machine for part of it. The other planted faults were caught: the crossed
+comparator inputs by `output_error`, the lag capacitor returned to ground by
+`model_psrr`, the strobe gate registered on the rising edge by `logic_failures`, the
+current limit's mirror drawn at the sense diode's channel length by `limit_current_cold`,
+and the DAC unit drawn as a dummy by LVS. The rows from
 "Output with EN low" down are the project's own. The two stretch rows are missed and gate
 nothing, and `signoff/pending` lists them with the parts that are not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4998 | V | tt | 2.4998 | 2.4998 | met on the schematic |
-| Output after start-up and calibration | at least 2.475, at most 2.525 | 2.4993 | V | ff_hot | 2.4993 | 2.4998 | met on the schematic |
-| Output error after calibration, 10 uA to 10 mA | at most 10 | 2.9455 | mV | ss_cold | 0.73546 | 2.9455 | met on the schematic |
-| Output error after calibration, 20 mismatch samples | at most 10 | 3.2379 | mV | ss_cold sample 10 | 0.1124 | 3.2379 | met on the schematic |
-| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 53.42 | deg | ss_cold iload=0.01 | 53.42 | 72.749 | met on the schematic |
-| Phase margin, stretch | at least 60 | 53.42 | deg | ss_cold iload=0.01 | 53.42 | 72.749 | missed on the schematic (stretch) |
-| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.245 | dB | ff_hot | 36.245 | 37.19 | met on the schematic |
+| Output after start-up and calibration | at least 2.475, at most 2.525 | 2.4992 | V | ff_hot | 2.4992 | 2.4998 | met on the schematic |
+| Output error after calibration, 10 uA to 10 mA | at most 10 | 2.9464 | mV | ss_cold | 0.75117 | 2.9464 | met on the schematic |
+| Output error after calibration, 20 mismatch samples | at most 10 | 3.9265 | mV | ss_cold sample 10 | 0.17543 | 3.9265 | met on the schematic |
+| Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 53.344 | deg | ss_cold iload=0.01 | 53.344 | 72.743 | met on the schematic |
+| Phase margin, stretch | at least 60 | 53.344 | deg | ss_cold iload=0.01 | 53.344 | 72.743 | missed on the schematic (stretch) |
+| Supply rejection at 100 kHz, 10 mA | at least 30 | 36.212 | dB | ff_hot | 36.212 | 37.153 | met on the schematic |
 | Output at 2.9 V supply and 10 mA | at least 2.475 | 2.5019 | V | ss_cold | 2.5019 | 2.5019 | met on the schematic |
-| Enable to output settled within 1%, calibration included | at most 40 | 25.865 | us | ss_cold | 23.365 | 25.865 | met on the schematic |
-| Peak output during start-up | at most 2.6 | 2.5029 | V | ff_hot | 2.5012 | 2.5029 | met on the schematic |
-| Input current at no load | at most 100 | 66.871 | uA | tt | 66.871 | 66.871 | met on the schematic |
+| Enable to output settled within 1%, calibration included | at most 40 | 25.935 | us | ss_cold | 23.435 | 25.935 | met on the schematic |
+| Peak output during start-up | at most 2.6 | 2.5029 | V | ff_hot | 2.5013 | 2.5029 | met on the schematic |
+| Input current at no load | at most 100 | 66.87 | uA | tt | 66.87 | 66.87 | met on the schematic |
 | Error-amplifier offset before calibration, mean and three sigma | at least -12, at most 12 | 3.9027 | mV | tt, 3sigma of 20 samples | -3.1337 | 3.9027 | met on the schematic |
 | Trim reach on each side, input-referred | at least 12 | 16.09 | mV | ss_cold | 16.09 | 22.4 | met on the schematic |
-| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.4658 | dB | ff_hot | 0.3745 | 0.4658 | met on the schematic |
+| Model against transistors, supply rejection at 100 kHz | at most 3 | 0.4467 | dB | ff_hot | 0.3499 | 0.4467 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup and hold slack, slow and fast corners | at least 0 | 0.1179 | ns | tt | 0.1179 | 0.1179 | met |
 | Routing and DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.27 | mV | ff_hot | 40.559 | 142.27 | missed on the schematic (stretch) |
+| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.31 | mV | ff_hot | 40.567 | 142.31 | missed on the schematic (stretch) |
 | Output with EN low and no load | at most 0.1 | 0.018557 | V | ff_hot | 9.2245e-09 | 0.018557 | met on the schematic |
-| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 1.6704 | mV | ss_cold | 0.5253 | 1.6704 | met on the schematic |
-| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 52.303 | deg | ss_cold iload=0.01 temp=-40 vdd=3.6 | 52.303 | 72.449 | met on the schematic |
-| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 32.015 | dB | ff_hot temp=105 vdd=2.9 | 32.015 | 32.315 | met on the schematic |
-| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.581 | V | ff_hot edge=1e-07 | 2.5408 | 2.581 | met on the schematic |
+| Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 1.6708 | mV | ss_cold | 0.53419 | 1.6708 | met on the schematic |
+| Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 52.23 | deg | ss_cold iload=0.01 temp=-40 vdd=3.6 | 52.23 | 72.441 | met on the schematic |
+| Supply rejection at 100 kHz and 10 mA, 2.9 V and 105 C | at least 30 | 31.991 | dB | ff_hot temp=105 vdd=2.9 | 31.991 | 32.29 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 1 us and 100 ns edges | at most 2.6 | 2.5811 | V | ff_hot edge=1e-07 | 2.5406 | 2.5811 | met on the schematic |
 | Release to output within 1%, 10 mA to 10 uA | at most 40 | 18.36 | us | tt edge=1e-06 | 12.519 | 18.36 | met on the schematic |
-| Peak output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at most 2.6 | 2.597 | V | ff_hot edge=1e-07 sample 7 | 2.5702 | 2.597 | met on the schematic |
-| Release to output within 1%, 100 ns edge, 20 mismatch samples | at most 40 | 19.124 | us | ff_hot edge=1e-07 sample 2 | 12.659 | 19.124 | met on the schematic |
-| Lowest output after the peak of a 10 mA to 10 uA release, 1 us and 100 ns edges | at least 2.49 | 2.4983 | V | ff_hot edge=1e-06 | 2.4983 | 2.5047 | met on the schematic |
+| Peak output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at most 2.6 | 2.6061 | V | ff_hot edge=1e-07 sample 3 | 2.5665 | 2.6061 | missed on the schematic |
+| Release to output within 1%, 100 ns edge, 20 mismatch samples | at most 40 | 19.494 | us | ff_hot edge=1e-07 sample 3 | 9.834 | 19.494 | met on the schematic |
+| Lowest output after the peak of a 10 mA to 10 uA release, 1 us and 100 ns edges | at least 2.49 | 2.4983 | V | ff_hot edge=1e-06 | 2.4983 | 2.5048 | met on the schematic |
 | Rises of the sink's current through 5 mA after a 10 mA to 10 uA release | at most 1 | 1 |  | tt edge=1e-07 | 0 | 1 | met on the schematic |
-| Lowest output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at least 2.49 | 2.4936 | V | ff_hot edge=1e-07 sample 20 | 2.4936 | 2.505 | met on the schematic |
+| Lowest output after a 10 mA to 10 uA release, 100 ns edge, 20 mismatch samples | at least 2.49 | 2.491 | V | ff_hot edge=1e-07 sample 11 | 2.491 | 2.5025 | met on the schematic |
 | Rises of the sink's current through 5 mA after a release, 100 ns edge, 20 mismatch samples | at most 1 | 1 |  | ff_hot edge=1e-07 sample 1 | 0 | 1 | met on the schematic |
-| Peak output after a 10 mA to 1 mA or 5 mA release, 100 ns edge | at most 2.6 | 2.5762 | V | ff_hot edge=1e-07 light=1 | 2.5346 | 2.5762 | met on the schematic |
+| Peak output after a 10 mA to 1 mA or 5 mA release, 100 ns edge | at most 2.6 | 2.5762 | V | ff_hot edge=1e-07 light=1 | 2.5345 | 2.5762 | met on the schematic |
 | Release to output within 1%, 10 mA to 1 mA or 5 mA | at most 40 | 10.919 | us | ff_hot edge=1e-07 light=1 | 0.219 | 10.919 | met on the schematic |
 | Lowest output after a 10 mA to 1 mA or 5 mA release, 100 ns edge | at least 2.49 | 2.5024 | V | tt edge=1e-07 light=5 | 2.5024 | 2.5039 | met on the schematic |
 | Rises of the sink's current through 5 mA after a 10 mA to 1 mA or 5 mA release | at most 1 | 0 |  | tt edge=1e-07 light=1 | 0 | 0 | met on the schematic |
-| Overshoot sink's phase margin, the worse of the breaks at its input and its pull, 1 and 10 mA forced and the main loop aimed above it at 10 uA and 10 mA | at least 45 | -100.05 | deg | ss_cold state=4 | -100.05 | 86.454 | missed on the schematic |
+| Overshoot sink's phase margin, the worse of the breaks at its input and its pull, 1 and 10 mA forced and the main loop aimed above it at 10 uA and 10 mA | at least 45 | -100.36 | deg | ss_cold state=4 | -100.36 | 86.429 | missed on the schematic |
 | Overshoot sink's current with 10.05 mA forced into VOUT, 10 uA of load and the pass device off | at least 10 | 10.006 | mA | ff_hot state=2 | 10.006 | 10.009 | met on the schematic |
-| Overshoot sink current while regulating, 10 uA to 10 mA | at most 100 | 8.9807 | nA | ff_hot iload=1e-05 | 3.5351e-06 | 8.9807 | met on the schematic |
+| Overshoot sink current while regulating, 10 uA to 10 mA | at most 100 | 8.9683 | nA | ff_hot iload=1e-05 | 3.5351e-06 | 8.9683 | met on the schematic |
 | Overshoot detector's supply current while regulating | at most 3 | 2.0892 | uA | ff_hot iload=1e-05 | 1.9656 | 2.0892 | met on the schematic |
-| Least distance of the loop's phase from -180 degrees where the loop gain exceeds 1, 10 uA to 10 mA | at least 10 | 11.43 | deg | ff_hot iload=1e-05 | 11.43 | 55.379 | met on the schematic |
-| Phase valley above unity loop gain at 3.6 V and -40 C, 10 uA to 10 mA | at least 10 | 13.381 | deg | ff_hot iload=1e-05 temp=-40 vdd=3.6 | 13.381 | 54.266 | met on the schematic |
+| Least distance of the loop's phase from -180 degrees where the loop gain exceeds 1, 10 uA to 10 mA | at least 10 | 11.432 | deg | ff_hot iload=1e-05 | 11.432 | 55.334 | met on the schematic |
+| Phase valley above unity loop gain at 3.6 V and -40 C, 10 uA to 10 mA | at least 10 | 13.382 | deg | ff_hot iload=1e-05 temp=-40 vdd=3.6 | 13.382 | 54.206 | met on the schematic |
 | Largest steady drain-source voltage of a conducting MOS device, regulating | at most 3.3 | 3.1662 | V | ff_hot iload=1e-05 | 2.8778 | 3.1662 | met on the schematic |
 | N+ areas outside an N-well beyond 20 um of a substrate tie (LU.b), ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Spaces beside wide lines below the kit's wide-line rules, ota and trim_dac | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Pass current at the current limit, VOUT shorted through 0.1 Ohm while regulating | at most 40 | 18.201 | mA | ff_hot | 17.993 | 18.201 | met on the schematic |
-| Pass current at the current limit at 2.9 V and -40 C, above 10 mA and the soft start | at least 15 | 18.138 | mA | ss_cold | 18.138 | 18.138 | met on the schematic |
-| Input current averaged over a 50 us short, with the logic's retries | at most 20 | 8.5591 | mA | ff_hot | 6.6713 | 8.5591 | met on the schematic |
-| Removal of the short to output within 1% | at most 40 | 18.955 | us | ff_hot | 6.825 | 18.955 | met on the schematic |
-| Peak output after the short is removed | at most 2.6 | 2.5029 | V | ff_hot | 2.5012 | 2.5029 | met on the schematic |
+| Pass current at the current limit, VOUT shorted through 0.1 Ohm while regulating | at most 40 | 18.198 | mA | ff_hot | 17.99 | 18.198 | met on the schematic |
+| Pass current at the current limit at 2.9 V and -40 C, above 10 mA and the soft start | at least 15 | 18.137 | mA | ss_cold | 18.137 | 18.137 | met on the schematic |
+| Input current averaged over a 50 us short, with the logic's retries | at most 20 | 8.5604 | mA | ff_hot | 6.2698 | 8.5604 | met on the schematic |
+| Removal of the short to output within 1% | at most 40 | 19.025 | us | ff_hot | 7.895 | 19.025 | met on the schematic |
+| Peak output after the short is removed | at most 2.6 | 2.5029 | V | ff_hot | 2.5013 | 2.5029 | met on the schematic |
+| Output ringing after the short is removed, peak-to-peak about a 1 us average | at most 2 | 0.014435 | mV | ss_cold | 0.0023065 | 0.014435 | met on the schematic |
+| Input current averaged over a 50 us short with CLK stopped after READY, the analog restart alone | at most 20 | 10.519 | mA | ff_hot clock_cycles=32 | 10.116 | 10.519 | met on the schematic |
+| Removal of the short to output within 1%, CLK stopped after READY | at most 40 | 17.625 | us | ss_cold clock_cycles=32 | 9.185 | 17.625 | met on the schematic |
+| Peak output after the short is removed, CLK stopped after READY | at most 2.6 | 2.5041 | V | ss_cold clock_cycles=32 | 2.5013 | 2.5041 | met on the schematic |
+| Output ringing after the short is removed, CLK stopped after READY | at most 2 | 0.034506 | mV | ss_cold clock_cycles=32 | 0.0023698 | 0.034506 | met on the schematic |
+| Rises of LIMIT in a 50 us short with CLK stopped, one for each restart of about 14 us, so none chatters | at most 6 | 3 |  | tt clock_cycles=32 | 2 | 3 | met on the schematic |
 | Pass current at the current limit with RUN held high, VOUT shorted through 0.1 Ohm | at most 40 | 18.127 | mA | ss_cold | 16.67 | 18.127 | met on the schematic |
 | Pass current at the current limit with RUN held high, 2.9 V and -40 C | at least 15 | 18.127 | mA | ss_cold | 18.127 | 18.127 | met on the schematic |
-| Phase margin of the current limit's loop, opened at the pull device's gate, VOUT shorted | at least 45 | 84.389 | deg | ff_hot | 84.389 | 87.917 | met on the schematic |
-| Output ringing after a 50 us short is removed with RUN held high, peak-to-peak about a 1 us average | at most 2 | 26.777 | mV | ff_hot | 2.6935 | 26.777 | missed on the schematic |
+| Phase margin of the current limit's loop, opened at the pull device's gate, VOUT shorted | at least 45 | 84.398 | deg | ff_hot | 84.398 | 87.918 | met on the schematic |
+| Output ringing after a 50 us short is removed with RUN held high, peak-to-peak about a 1 us average | at most 2 | 27.175 | mV | ff_hot | 2.7428 | 27.175 | missed on the schematic |
 | Largest rebound of the pass current once limited, in percent of the limit | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
 
 Each block's shortest bench was also run once at seven corner crossings (slow and cold
@@ -224,8 +234,9 @@ make crossings
 ```
 
 The short bench with the short removed at eight instants across one retry period at
-ff_hot, and with CLK stopped after READY, which writes `doc/short_sweep.rst`. It runs
-outside CI for its cost, and took about 6 minutes on 8 cores here:
+ff_hot, and at six across the analog restart with CLK stopped after READY, which writes
+`doc/short_sweep.rst`. It runs outside CI for its cost, and took 10 minutes on 8 cores here
+(commit b36e8e0):
 
 ```
 make short-sweep
