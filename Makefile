@@ -47,7 +47,7 @@ startup: packages rtl layout
 # Each cell runs in its own folder because the generated device cells are named
 # by a hash of their parameters. Magic exits 0 after a script error, so the GDS is
 # removed first and checked afterwards.
-layout: build/layout/ota.gds build/layout/trim_dac.gds build/layout/trim_dac.spice
+layout: build/layout/ota.gds build/layout/trim_dac.gds
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	rm -f $@
@@ -56,14 +56,6 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 		../../../layout/$*.tcl ../$*.gds </dev/null > magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
 	@grep "um$$" build/layout/$*/magic.log
-
-# extract a drawn cell and join its fingers for the whole-regulator benches
-# Magic gives one device per finger, and the benches' time goes mostly to evaluating
-# devices. The OTA keeps its fingers, because joined they lost the operating point of the
-# stability bench at tt and ss_cold.
-build/layout/%.spice: build/layout/%.gds layout/merge_fingers.tcl
-	signoff extract signoff/$*.toml $*
-	tclsh layout/merge_fingers.tcl build/extracted/$*.spice $@
 
 # plot both layouts for the documents
 layout-plot: layout

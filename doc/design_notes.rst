@@ -998,3 +998,39 @@ machine, used 166.5, and that of 902f9b5 157.1. Alone, a start-up run at tt took
 run, with eight runs at once, one took about 180, so the figure moves with the load on the
 host. The offset bench's sweeps now take coarser steps with wider fine windows, which left
 every printed figure at tt unchanged and took its run from 57 to 50 CPU-seconds.
+
+With the current limit, the sink's changes and the analog restart, the ``.ci/run`` of
+commit e53f538, with nothing else running, used 215.9 CPU-minutes in 33.3 minutes. A
+start-up run at tt now took 125 CPU-seconds alone and 149 in CI. Switching off the
+restart took it only to 128 seconds, and a two-resistor divider in place of the 63 rppd
+units to 116, so no one block carries the rise. ``rusage`` on the first 12 us of the
+start-up deck gave 82% of the time to loading the devices' equations, with 3.5 Newton
+iterations per time point, and 98% of the time points fall within 25 ns after a clock
+edge while the clock runs. Slower edges on CLK (20 ns) and on the logic's outputs (10 ns)
+did not change the run's time. Two changes followed, each of which left every printed
+figure at tt within a unit of the fourth digit:
+
+- ``startup``, ``reenable`` and ``iq`` stop CLK after 29 cycles, one cycle after READY,
+  which the datasheet allows. Each idle cycle after READY still cost about 130 time
+  points. Alone at tt, a ``reenable`` run fell from 234 to 147 CPU-seconds, a
+  ``startup`` run from 125 to 102, and an ``iq`` run from 128 with CLK stopped after 32
+  cycles to 111.
+- The overshoot sink's planted fault names ``quiescent_current`` (one ``iq`` run)
+  instead of six ``stress`` runs (above, Planted sink fault against the current limit).
+
+Joining the extracted cells' parallel fingers into one device each, as the schematic
+draws them, was tried and dropped. Magic extracts one device per finger, so the trim DAC
+simulates as 78 devices and the OTA as 56, where their schematics have 50 and 26. Joined,
+a start-up run at tt took 94 CPU-seconds and an offset run 27 in place of 64, and the
+figures at tt agreed to the fourth digit. But with the OTA joined the stability bench
+lost its operating point at tt and ss_cold, and with the trim DAC alone joined it lost
+it at four of the twelve cold, high-supply crossings (``.ci/run`` of commit 9245b51).
+That run also drew new mismatch samples, because the draws follow the device count, and
+in them the release's dip at ff_hot fell to 2.4893 V in one sample against the row's
+2.49 V, and four samples of the release peak exceeded 2.6 V (2.6082 V at most). The
+dip is therefore as close to its limit as the peak is, and a resampling can miss it.
+
+Thinner sweeps on the offset bench (2 mV, 100 uV, then 5 uV in a 1.2 mV window) made a
+run slower, 87 against 64 CPU-seconds, because the wider steps cost more Newton
+iterations each, and were dropped, as was the code change by ``alter`` in place of
+``alterparam`` and ``reset``, which saved nothing.
