@@ -10,6 +10,9 @@ CHECK_STARTUP_RUN := build/signoff/kilvane/spec/startup/tt
 PACKAGES := tcl tcllib gnuplot-nox patch rsync
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+# At most six sign-off runs at once: with eight on this 8-core host each run's CPU time
+# rose by 15 to 25%, which counts against CI's CPU budget.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n < 6 ? n : 6)))
 
 .PHONY: all packages rtl test sim startup layout layout-plot crossings short-sweep plots model-records signoff check lock clean
 
@@ -82,7 +85,7 @@ plots: packages rtl layout
 signoff: packages rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # what CI runs, with the start-up plot from the run's own tt waveforms

@@ -15,9 +15,7 @@ vref VREFS 0 1.27
 rref VREFS VREF 1k
 
 * 1 MHz clock and enable at 1 us, 5 ns edges through 100 Ohm
-* The clock stops low after 29 cycles, after READY, as the datasheet allows, because its
-* edges took most of the run's time.
-vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u 29)
+vclk CLKS 0 pulse(0 {vlogic} 0.5u 5n 5n 495n 1u)
 rclk CLKS CLK 100
 ven ENS 0 pwl(0 0 1u 0 1.005u {vlogic})
 ren ENS EN 100

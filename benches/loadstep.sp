@@ -34,7 +34,11 @@ bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
 * ground, as the decks that start with EN low do; it draws picoamperes.
 option rshunt=1e12
 set num_threads=1
-tran 5n 60u
+
+* TMAX of 50 ns lets the steady stretches take longer steps than the 5 ns cap that TSTEP
+* alone sets; it moved the undershoot at ff_hot from 142.31 to 142.41 mV and cut a run
+* from 73 to 13 CPU-seconds.
+tran 5n 60u 0 50n
 meas tran ibias avg i(vbias) from=15u to=19u
 let ibias_ua = -ibias*1e6
 echo "ibias_ua = $&ibias_ua"

@@ -679,8 +679,12 @@ with 10 uA. With LIMIT high the restart's hold and release form a relaxation cyc
 faulted regulator has no DC solution at all, and no option of the deck can give it one.
 The fault now names ``quiescent_current``: the ``iq`` bench is a transient from enable,
 and with the fault it reads 8,928 uA at tt against 100 uA (``signoff sim`` with the patch
-applied to a copy of commit 283ec8c). That one run costs about 4 CPU-minutes, against the
-10 that the six failing stress runs took.
+applied to a copy of commit 283ec8c). That one run costs about 2 CPU-minutes, against the
+10 that the six failing stress runs took. ``iq`` keeps CLK running to the end, because
+with CLK stopped after READY the logic no longer retries, the analog restart holds the
+pass device off for most of the averaging window, and the faulted input current fell to
+17 uA (``.ci/run`` of commit d86a40b), so the fault went uncaught. ``startup`` cannot
+take the fault either, because with it READY never rises and the bench gives no figures.
 
 Ringing after a short removed without a retry
 ---------------------------------------------
@@ -1007,16 +1011,21 @@ units to 116, so no one block carries the rise. ``rusage`` on the first 12 us of
 start-up deck gave 82% of the time to loading the devices' equations, with 3.5 Newton
 iterations per time point, and 98% of the time points fall within 25 ns after a clock
 edge while the clock runs. Slower edges on CLK (20 ns) and on the logic's outputs (10 ns)
-did not change the run's time. Two changes followed, each of which left every printed
-figure at tt within a unit of the fourth digit:
+did not change the run's time. These changes followed, and each left every printed figure
+within a unit of the fourth digit, except where given:
 
-- ``startup``, ``reenable`` and ``iq`` stop CLK after 29 cycles, one cycle after READY,
-  which the datasheet allows. Each idle cycle after READY still cost about 130 time
-  points. Alone at tt, a ``reenable`` run fell from 234 to 147 CPU-seconds, a
-  ``startup`` run from 125 to 102, and an ``iq`` run from 128 with CLK stopped after 32
-  cycles to 111.
+- ``startup`` and ``reenable`` stop CLK after 29 cycles, one cycle after READY, which the
+  datasheet allows. Each idle cycle after READY still cost about 130 time points. Alone
+  at tt, a ``reenable`` run fell from 234 to 147 CPU-seconds and a ``startup`` run from
+  125 to 102.
+- ``loadstep`` takes a TMAX of 50 ns. Its 5 ns TSTEP had capped every step, and a run at
+  ff_hot fell from 73 to 13 CPU-seconds, with the undershoot at 142.41 mV against 142.31.
 - The overshoot sink's planted fault names ``quiescent_current`` (one ``iq`` run)
   instead of six ``stress`` runs (above, Planted sink fault against the current limit).
+- ``signoff run`` takes at most six cores. Eight start-up runs at once took 117
+  CPU-seconds each and six took 110, against 102 alone, and in the ``.ci/run`` of commit
+  d86a40b a start-up run at tt took 127, so that run used 212.1 CPU-minutes in 32.8
+  minutes although each run's own work had fallen.
 
 Joining the extracted cells' parallel fingers into one device each, as the schematic
 draws them, was tried and dropped. Magic extracts one device per finger, so the trim DAC
