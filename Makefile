@@ -46,11 +46,12 @@ startup: packages rtl layout
 	tclsh scripts/sim.tcl startup tt $(CONFIG)
 	tclsh scripts/plot_startup.tcl $(STARTUP_RUN)/startup.txt build/startup_tt.png
 
-# draw the amplifier and the trim DAC
+# draw the analog cells
 # Each cell runs in its own folder because the generated device cells are named
 # by a hash of their parameters. Magic exits 0 after a script error, so the GDS is
 # removed first and checked afterwards.
-layout: build/layout/ota.gds build/layout/trim_dac.gds
+layout: build/layout/ota.gds build/layout/trim_dac.gds build/layout/pass_device.gds \
+	build/layout/buffer.gds build/layout/divider.gds build/layout/compensation.gds
 
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	rm -f $@
@@ -60,7 +61,20 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@test -s $@ || { tail -20 build/layout/$*/magic.log; exit 1; }
 	@grep "um$$" build/layout/$*/magic.log
 
-# plot both layouts for the documents
+# Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so the
+# passive cells' GDS gets them from a KLayout step after Magic.
+PASSIVE_GDS := build/layout/divider.gds build/layout/compensation.gds
+$(PASSIVE_GDS): build/layout/%.gds: layout/%.tcl layout/devices.tcl layout/passives.tcl \
+		layout/mark_resistors.py
+	rm -f $@ build/layout/$*/$*.gds
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../layout/$*.tcl $*.gds </dev/null > magic.log 2>&1
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*/magic.log; exit 1; }
+	@grep "um$$" build/layout/$*/magic.log
+	$(PYTHON_EXE) layout/mark_resistors.py build/layout/$*/$*.gds $@
+
+# plot the layouts for the documents
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 

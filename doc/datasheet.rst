@@ -460,20 +460,23 @@ Area
    * - Calibration logic
      - 118.1 x 118.1 um (13,950 um2), 143 cells
      - placed and routed by the stock OpenROAD flow
-   * - Lag capacitor Cp (4 x 81.4 um square)
-     - 28,000 um2
-     - estimate
    * - Pass device, sense copy and hold switch (5 mm / 0.5 um in 500 fingers)
-     - 12,000 um2
+     - 108.7 x 117.7 um (12,790 um2)
+     - drawn, measured
+   * - Buffer
+     - 32.9 x 70.3 um (2,310 um2)
+     - drawn, measured
+   * - Divider and Cff (65 rppd units with two dummies)
+     - 372.7 x 43.1 um (16,060 um2)
+     - drawn, measured
+   * - Compensation (Cp as nine MIM units, Cc, Rp, Rz and the switches)
+     - 185.9 x 297.7 um (55,340 um2)
+     - drawn, measured
+   * - Soft start (2 x 40.8 um MIM and its resistor)
+     - 4,000 um2
      - estimate
-   * - Divider (63 rppd units, 4 x 24.4 um)
-     - 8,300 um2
-     - estimate
-   * - Soft start, Cc, Cff, Rp and Rz
-     - 7,000 um2
-     - estimate
-   * - Buffer, bias, comparator, switches and 13 level shifters
-     - 6,100 um2
+   * - Bias, comparator, calibration switches and 13 level shifters
+     - 6,100 um2 at most (the earlier estimate, which held the buffer too)
      - estimate
    * - Overshoot sink, its detector and the pull
      - 900 um2
@@ -485,11 +488,14 @@ Area
      - 4,200 um2
      - estimate
    * - Total with 20% for wiring
-     - about 0.12 mm2
+     - about 0.16 mm2
      - estimate
 
 The estimates take each device's drawn dimensions from its schematic with the spacing that
-the PDK's rules need around it. Only the OTA, the trim DAC and the logic have been laid out.
+the PDK's rules need around it. The OTA, the trim DAC, the pass device, the buffer, the
+divider, the compensation and the logic have been laid out, which is 86% of the total
+before wiring. The drawn compensation leaves about 160 x 90 um empty beside its switches
+and resistors, and the divider is one long row, so both can still shrink.
 
 .. figure:: ota_layout.png
    :width: 60%
@@ -503,3 +509,29 @@ the PDK's rules need around it. Only the OTA, the trim DAC and the logic have be
 
    Trim DAC layout: the unit sources in one array, the MSB common-centroid
    (``make layout-plot``).
+
+.. figure:: pass_device_layout.png
+   :width: 60%
+
+   Pass device layout: five rows of 10 um fingers with the five sense fingers on one
+   centroid, the gate fed from both ends, and the VIN (top) and VOUT (bottom) bars
+   (``make layout-plot``).
+
+.. figure:: buffer_layout.png
+   :width: 30%
+
+   Buffer layout: the follower in its own well (bottom), the NMOS and PMOS sense mirrors
+   as interdigitated pairs with dummies, and the wind-up detector and clamp
+   (``make layout-plot``).
+
+.. figure:: compensation_layout.png
+   :width: 60%
+
+   Compensation layout: Cp as nine MIM units, the two halves of Cc, Rp and Rz in
+   segments, and the switches (``make layout-plot``).
+
+.. figure:: divider_layout.png
+   :width: 90%
+
+   Divider layout: one row of 65 rppd units with the lower and upper strings alternating
+   about the centre, and Cff at the left (``make layout-plot``).

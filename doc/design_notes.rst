@@ -1043,3 +1043,100 @@ Thinner sweeps on the offset bench (2 mV, 100 uV, then 5 uV in a 1.2 mV window) 
 run slower, 87 against 64 CPU-seconds, because the wider steps cost more Newton
 iterations each, and were dropped, as was the code change by ``alter`` in place of
 ``alterparam`` and ``reset``, which saved nothing.
+
+Drawn power stage
+-----------------
+
+The pass device, the buffer, the divider and the compensation are drawn by Magic scripts
+in the style of the OTA's (``layout/``), and each passes DRC in the kit's deck, LVS, and
+one row of its own (``signoff/pass_device.toml``, ``buffer.toml``, ``divider.toml`` and
+``compensation.toml``). The regulator's rows still simulate these four blocks as
+schematics with the estimated wire loads, for the reasons at the end of this section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Row alone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pass_device
+     - 108.7 x 117.7 um
+     - pass over sense current, 95 to 105
+     - 100
+     - 100
+     - 100
+   * - buffer
+     - 33.2 x 70.3 um
+     - sense mirror gain, 0.95 to 1.2
+     - 1.080
+     - 1.054
+     - 1.097
+   * - divider
+     - 372.7 x 43.1 um
+     - FB over VOUT, 0.5069 to 0.5089
+     - 0.50794
+     - 0.50794
+     - 0.50794
+   * - compensation
+     - 185.9 x 297.7 um
+     - capacitance at LAG, 35 to 45 pF
+     - 40.0
+     - 44.0
+     - 36.0
+
+The pass array is five rows of 10 um fingers. Each row holds four pass segments of 24 or
+25 fingers with three one-finger slots between them, and a one-finger dummy at each end
+with all its terminals on VIN. The five sense fingers take the slots at the centre and at
+the four corners of a rectangle about it, so they share the array's centroid, and each
+has its own diffusion, because a sense finger that shared a contact with a pass finger
+would make a device from SENSE to VOUT. Each row's gate track is strapped at every fourth
+finger and fed from Metal3 trunks at both ends of the array, and the hold switch sits
+beside the left trunk. VIN and VOUT run on Metal2 over each row, then on eleven 8 um
+Metal3 stripes to a 24 um Metal3 bar for each net.
+
+The buses are sized for the limit's 40 mA against the maximum current densities of the
+SG13G2 process specification (section 2.15, for 105 C): 2 mA per um of width on Metal2 to
+Metal5, 1 mA per um on Metal1 above 0.36 um, 0.3 mA a contact and 0.4 mA a via. Each
+24 um bar carries 48 mA, a margin of 1.2, each stripe 16 mA against its share of 8 mA
+(VOUT) or 6.7 mA (VIN), and each finger's Metal1 column 0.36 mA against 0.16 mA. The
+pass current at the start of a short reaches 48 mA at tt for about 0.3 us, which equals
+the bars' rating, and no rule for short pulses was checked. The cell has no substrate
+ring outside its well, because the subcircuit has no ground port, and the macro's
+assembly must give it one.
+
+The buffer's follower has its own well, tied to GATE, 28 um from the VIN well. Each
+sense mirror is one six-finger device, a dummy, A B B A and a dummy, with the dummies on
+the pair's diode node so that LVS drops them. The mirror gain is above 1 because the
+NMOS mirror's drain sits about 1.7 V above its diode. The schematic gives the same
+figures.
+
+The divider is one row of 65 rppd units at a 5 um pitch: a dummy, then lower and upper
+units alternating, then a dummy, so that both strings are centred on the middle unit and
+a gradient along the row moves both alike. The row is long and thin (8.6 to 1); two rows
+about one centre would make it squarer. Magic writes rppd and rhigh without the EXTBlock
+layer, and rhigh without nSD, so ``layout/mark_resistors.py`` adds them to the GDS after
+Magic, from each resistor cell's pSD.
+
+One MIM may cover at most 5625 um2 (SG13G2 layout rules, section 6.11, MIM.g), so the
+40 pF lag capacitor, four 81.4 um squares in the schematic, is drawn as nine 54.25 um
+units, and LVS joins the parallel units to the same area within 0.1%. The schematic keeps
+its four instances, because each MIM instance draws its own mismatch value, and a
+different count would redraw every mismatch sample of the regulator's rows. Rp and Rz are
+drawn as straight rhigh segments in series (four of 48 um and two of 50.5 um). The
+switch and resistor rings leave about 160 x 90 um empty beside them, which a second
+column would take back.
+
+A planted fault ties one sense finger's drain to VOUT in the pass device's script, and
+LVS finds the sense copy at 40 um in place of 50.
+
+The extracted cells are not yet in the regulator's rows. Magic extracts one device per
+finger, so the pass device alone would add 514 devices to the 420 of a start-up run, and
+device evaluation is most of each run's time (Simulation cost of the start-up bench).
+Joining the fingers, as the schematic draws them, is the way to keep CI within its
+budget, but joined fingers of the OTA lost operating points there, and every change of
+the device count redraws the mismatch samples, in which ``release_dip_mismatch`` missed
+once. Both must be settled before the rows can take the drawn power stage, and the wire
+loads in ``circuits/regulator_core.sp`` stay until then.

@@ -285,7 +285,10 @@ a row names the ``make check`` run.
        the area is an estimate.
      - moderate
      - Draw the pass device, buffer, divider and compensation and extract them.
-     - Open: not drawn yet.
+     - Open. The four cells are drawn, pass DRC and LVS, and meet a row each alone
+       (``signoff/pass_device.toml`` and the others), and the datasheet's area is 86%
+       measured. The regulator's rows still simulate them as schematics with the wire
+       loads (design notes, Drawn power stage).
    * - E5
      - A fresh clone: ``make startup`` stops for want of the layouts, then for want of
        gnuplot; ``make sim`` has the same gap.

@@ -13,6 +13,10 @@ LAYER_PROPERTIES = os.path.join(
 DEFAULT_PLOTS = [
     ("build/layout/ota.gds", "doc/ota_layout.png"),
     ("build/layout/trim_dac.gds", "doc/trim_dac_layout.png"),
+    ("build/layout/pass_device.gds", "doc/pass_device_layout.png"),
+    ("build/layout/buffer.gds", "doc/buffer_layout.png"),
+    ("build/layout/divider.gds", "doc/divider_layout.png"),
+    ("build/layout/compensation.gds", "doc/compensation_layout.png"),
 ]
 
 # Show only these layers, so that implants and markers do not hide the devices.
@@ -24,6 +28,9 @@ SHOWN_LAYERS = {
     (10, 0),   # Metal2
     (30, 0),   # Metal3
     (31, 0),   # NWell
+    (36, 0),   # MIM
+    (128, 0),  # PolyRes, the resistor bodies
+    (126, 0),  # TopMetal1
 }
 
 
