@@ -6,8 +6,6 @@
 xlagn OUT RUN_H LAGR GND sg13_hv_nmos w=2u l=0.45u ng=1
 xlagp OUT RUNB_H LAGR VIN sg13_hv_pmos w=2u l=0.4u ng=1
 xrp LAGR LAG GND rhigh w=1u l=192u
-* Cp is drawn as nine 54.25 um units, because one MIM may cover at most 5625 um2 (SG13G2
-* layout rules, section 6.11, MIM.g); LVS joins the parallel units to the same area.
 xcp1 LAG VIN cap_cmim w=81.4u l=81.4u
 xcp2 LAG VIN cap_cmim w=81.4u l=81.4u
 xcp3 LAG VIN cap_cmim w=81.4u l=81.4u

@@ -204,7 +204,7 @@ where it is until the clock runs again.
 
    Start-up at tt with 10 uA, followed by a 10 mA step (transistors, OTA and trim DAC
    extracted, logic in Icarus through d_cosim). From the start-up waveforms at tt of the
-   ``make check`` run of commit 283ec8c. The bench stops CLK at 32 us, after READY.
+   ``make check`` run of commit 451509d. The bench stops CLK at 29 us, after READY.
 
 Load release
 ------------
@@ -353,7 +353,7 @@ instants across one retry period at ff_hot.
 Electrical characteristics
 --------------------------
 
-The table below is generated from the ``make check`` run of commit 283ec8c (``.ci/run`` on
+The table below is generated from the ``make check`` run of commit 451509d (``.ci/run`` on
 a clean clone). It gives the least, typical and greatest value of each figure over the three
 corners (tt at 3.3 V and 27 C, ss_cold at 2.9 V and -40 C with worst-case passives,
 ff_hot at 3.6 V and 105 C with best-case passives), over the crossings that a row names,

@@ -28,11 +28,10 @@ proc advance {step} {
     set cursor [expr {$cursor + $step}]
 }
 
-# draw a via1 or via2 centred on x, y
+# paint a via1 or via2 array over a box
 # The kit's via procedures read the box in internal units, so switch units around them.
-proc via {level x y} {
-    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
-        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+proc via_array {level x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     units internal
     if {$level == 1} {
         sg13g2::via1_draw vert
@@ -40,6 +39,11 @@ proc via {level x y} {
         sg13g2::via2_draw
     }
     units microns
+}
+
+# draw a via1 or via2 centred on x, y
+proc via {level x y} {
+    via_array $level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # measure a device's diffusion width

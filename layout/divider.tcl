@@ -41,33 +41,30 @@ foreach name {xdummy1 xdummy2} {
     strap $name top high GND
 }
 
+# link a string's units in order, alternating between the top and bottom heads
+# The first link joins the heads on the side named by first_side, on that side's track.
+proc chain {prefix count first_side track} {
+    for {set k 1} {$k < $count} {incr k} {
+        set this [format $prefix%02d $k]
+        set next [format $prefix%02d [expr {$k + 1}]]
+        set side [expr {($k % 2 == 1) == ($first_side eq "top") ? "top" : "bottom"}]
+        set channel [expr {$side eq "top" ? "high" : "low"}]
+        link $this $side $next $side [track_y $channel $track]
+    }
+}
+
 # chain the lower string from FB to GND
 # Odd units run upwards and even units downwards, so node k sits at the top
 # when k is odd.
 strap xl01 bottom low FB
 strap xl32 bottom low GND
-for {set k 1} {$k < 32} {incr k} {
-    set this [format xl%02d $k]
-    set next [format xl%02d [expr {$k + 1}]]
-    if {$k % 2 == 1} {
-        link $this top $next top [track_y high lower_link]
-    } else {
-        link $this bottom $next bottom [track_y low lower_link]
-    }
-}
+chain xl 32 top lower_link
 
 # chain the upper string from VOUT to FB
 strap xu01 top high VOUT
 strap xu31 bottom low FB
-for {set k 1} {$k < 31} {incr k} {
-    set this [format xu%02d $k]
-    set next [format xu%02d [expr {$k + 1}]]
-    if {$k % 2 == 1} {
-        link $this bottom $next bottom [track_y low upper_link]
-    } else {
-        link $this top $next top [track_y high upper_link]
-    }
-}
+chain xu 31 bottom upper_link
+
 ring_end psub 0 $ring_right low GND
 
 # trunks, then the feed-forward capacitor left of them

@@ -33,19 +33,6 @@ proc alternate {first second fingers} {
     return $nets
 }
 
-# paint a via1 or via2 array over a box
-# The kit's via procedures read the box in internal units.
-proc via_array {level x1 y1 x2 y2} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    units internal
-    if {$level == 1} {
-        sg13g2::via1_draw vert
-    } else {
-        sg13g2::via2_draw
-    }
-    units microns
-}
-
 # strap a gate contact bar to a metal2 track
 proc gate_strap {x bar_y track_y} {
     if {$track_y > $bar_y} {

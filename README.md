@@ -77,22 +77,24 @@ analog row simulates the OTA and the trim DAC as extracted from their layouts
 such a mix "on the schematic". The model row compares the Verilog-A model, fitted at each
 corner, with the transistors. The logic rows come from Icarus and from the stock OpenROAD
 flow, which times its own slow and fast corners. The table is `spec/table.md` of the
-`signoff run signoff/kilvane.toml` inside the `make check` run of commit 283ec8c, made by
+`signoff run signoff/kilvane.toml` inside the `make check` run of commit 451509d, made by
 `.ci/run` on a clean clone with an empty HOME. Its spec check ended open, because three
 rows are missed and stand in `signoff/pending`: the overshoot sink's margin with the main
 loop aimed above it (`sink_pm_deg`), the output's ringing after a short removed without
 the logic's retry or the analog restart (`limit_removal_ringing`), and the peak after a
 release in one of the 20 mismatch samples at ff_hot (`release_peak_mismatch`, 2.6061 V).
-That run failed on one planted fault, the overshoot sink's gate wired to its second
-stage's diode. With the analog restart in, the faulted regulator has no operating point
-in half of the `stress` runs, so `sink_idle` gave no value there. The fault now names
-`quiescent_current`, which the `iq` transient measures. The run took 33.8 minutes on 8
-cores and used 211.1 CPU-minutes (user 209.8, sys 1.2), with three single-threaded layout
-jobs sharing the machine for part of it. The other planted faults were caught: the crossed
-comparator inputs by `output_error`, the lag capacitor returned to ground by
-`model_psrr`, the strobe gate registered on the rising edge by `logic_failures`, the
-current limit's mirror drawn at the sense diode's channel length by `limit_current_cold`,
-and the DAC unit drawn as a dummy by LVS. The rows from
+That run failed on one planted fault, the lag capacitor returned to ground, whose patch
+no longer applied after a comment was added beside the capacitors; the comment went again
+in the next commit. The run took 38.6 minutes on 8 cores and used 199.1 CPU-minutes (user
+197.8, sys 1.3), without that fault's three model runs and the configurations after
+`kilvane.toml` (about 4 more). It ended SIGNOFF PASS for the buffer, the compensation and
+the divider. The other planted faults were caught: the crossed comparator inputs by
+`output_error`, the strobe gate registered on the rising edge by `logic_failures`, the
+overshoot sink's gate wired to its second stage's diode by `quiescent_current`, and the
+current limit's mirror drawn at the sense diode's channel length by `limit_current_cold`.
+The run of commit d86a40b, with eight sign-off runs at once, used 212.1 CPU-minutes in 32.8
+minutes, and CPU time on this host moves by 15 to 25% with the load (design notes,
+Simulation cost of the start-up bench). The rows from
 "Output with EN low" down are the project's own. The two stretch rows are missed and gate
 nothing, and `signoff/pending` lists them with the parts that are not built yet.
 
@@ -100,8 +102,8 @@ nothing, and `signoff/pending` lists them with the parts that are not built yet.
 |---|---|---|---|---|---|---|---|
 | Output after start-up and calibration, typical | at least 2.475, at most 2.525 | 2.4998 | V | tt | 2.4998 | 2.4998 | met on the schematic |
 | Output after start-up and calibration | at least 2.475, at most 2.525 | 2.4992 | V | ff_hot | 2.4992 | 2.4998 | met on the schematic |
-| Output error after calibration, 10 uA to 10 mA | at most 10 | 2.9464 | mV | ss_cold | 0.75117 | 2.9464 | met on the schematic |
-| Output error after calibration, 20 mismatch samples | at most 10 | 3.9265 | mV | ss_cold sample 10 | 0.17543 | 3.9265 | met on the schematic |
+| Output error after calibration, 10 uA to 10 mA | at most 10 | 2.9464 | mV | ss_cold | 0.7516 | 2.9464 | met on the schematic |
+| Output error after calibration, 20 mismatch samples | at most 10 | 3.9265 | mV | ss_cold sample 10 | 0.17581 | 3.9265 | met on the schematic |
 | Phase margin, 10 uA to 10 mA, 10 nF | at least 50 | 53.344 | deg | ss_cold iload=0.01 | 53.344 | 72.743 | met on the schematic |
 | Phase margin, stretch | at least 60 | 53.344 | deg | ss_cold iload=0.01 | 53.344 | 72.743 | missed on the schematic (stretch) |
 | Supply rejection at 100 kHz, 10 mA | at least 30 | 36.212 | dB | ff_hot | 36.212 | 37.153 | met on the schematic |
@@ -116,7 +118,7 @@ nothing, and `signoff/pending` lists them with the parts that are not built yet.
 | Outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup and hold slack, slow and fast corners | at least 0 | 0.1179 | ns | tt | 0.1179 | 0.1179 | met |
 | Routing and DRC violations of the logic | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.31 | mV | ff_hot | 40.567 | 142.31 | missed on the schematic (stretch) |
+| Undershoot, 0.1 to 5 mA step with a 1 us edge | at most 100 | 142.41 | mV | ff_hot | 40.563 | 142.41 | missed on the schematic (stretch) |
 | Output with EN low and no load | at most 0.1 | 0.018557 | V | ff_hot | 9.2245e-09 | 0.018557 | met on the schematic |
 | Output error after EN is dropped and raised with VOUT charged and 1.5 mA load | at most 10 | 1.6708 | mV | ss_cold | 0.53419 | 1.6708 | met on the schematic |
 | Phase margin at 3.6 V and -40 C, the worst crossing, 10 uA to 10 mA | at least 50 | 52.23 | deg | ss_cold iload=0.01 temp=-40 vdd=3.6 | 52.23 | 72.441 | met on the schematic |
@@ -276,6 +278,6 @@ make model-records
 | `doc/` | the datasheet, the design review, the design notes, the crossings, the model records and the plots |
 
 `doc/startup_tt.png` is generated by `scripts/plot_startup.tcl` from the start-up
-waveforms at tt of the `make check` run of commit 902f9b5; `make startup` draws the same
+waveforms at tt of the `make check` run of commit 451509d; `make startup` draws the same
 plot into `build/startup_tt.png` from its own run. The six layout plots in `doc/` (`*_layout.png`) are generated by
 `scripts/plot_layout.py` (`make layout-plot`) from the GDS that `make layout` draws.
