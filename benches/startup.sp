@@ -31,13 +31,17 @@ ccode2 CODE2 0 10f
 ccode1 CODE1 0 10f
 ccode0 CODE0 0 10f
 
-* output capacitor and load: 10 uA, then 10 mA from 60 us with a 1 us edge
+* output capacitor and load: 10 uA, then step_load mA from 60 us with a 1 us edge
 * LOAD is the load in mA, written out for the figures. The load fades out below
 * 0.1 V, as a real one does, so that it cannot drive VOUT negative while EN is low.
+* start_ohms adds a resistor from time zero: 250 Ohm with step_load at 0.01 is a
+* start-up into 10 mA that keeps its load to the end.
+.param start_ohms=1e12 step_load=10
 cout VOUT COUT 10n
 resr COUT 0 10m
-vload LOAD 0 pwl(0 0.01 60u 0.01 61u 10)
+vload LOAD 0 pwl(0 0.01 60u 0.01 61u {step_load})
 bload VOUT 0 i = v(LOAD) * 1m * tanh(v(VOUT) / 50m)
+rstart VOUT 0 {start_ohms}
 
 * Start the comparator's latch in one state, as a real power-up leaves it.
 * A plain DC solution can leave the latch at its metastable point with EN low.

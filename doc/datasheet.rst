@@ -86,7 +86,9 @@ Pins
    * - READY
      - output
      - VDDL
-     - Asserted when the soft start is over and the output is regulating
+     - Asserted 12 cycles after the loop's release, when the soft start is over. VOUT is
+       then within 1% of its final value at 10 uA; into 10 mA it is up to 2.4% low and
+       within 1% at most 5.5 us later.
    * - CODE[4:0]
      - output
      - VDDL
@@ -163,9 +165,14 @@ bit. The comparator strobes on a rising edge and the logic samples its decision 
 next falling edge. OUT is then preset high, the loop is released with a 2 us soft start on
 INN, and READY is asserted 12 cycles later. Through the soft start the lag node is held at
 OUT's light-load level, which a replica of the pass device and the follower sets, so that
-the ramp ends within a few millivolts of the regulated output at every corner. The pass
-device carries up to 12 mA at tt, and up to 15.5 mA at ss_cold, in the 2 us after the
-release while it charges the output, below the current limit. In the regulating state
+at 10 uA the ramp ends within a few millivolts of the regulated output at every corner.
+An analog timer adds load shares of the pass device's sense current to the replica 4.7
+to 6.4 us after the release, once the ramp's charging current has mostly passed, which
+moves the hold level towards OUT's level at the present load: at 10 mA it ends 0.17 to
+0.20 V above OUT rather than about 0.56 V, and VOUT is 1.3 to 2.4% low when the lag node
+is released. The shares are kept small, because they close a positive loop through the
+replica. The pass device carries up to 12 mA at tt, and up to 15.5 mA at ss_cold, in the
+2 us after the release while it charges the output, below the current limit. In the regulating state
 the comparator's clock is stopped and no switch toggles, so CLK may stop, but the logic
 then cannot retry after a short.
 
@@ -191,6 +198,10 @@ then cannot retry after a short.
    * - 15
      - 15 us
      - Loop released (RUN), soft start begins, lag node held at OUT's light-load level
+   * - (analog timer)
+     - 20 to 22 us
+     - Load shares of the sense current join the replica, moving the hold level with the
+       load
    * - 27
      - 27 us
      - Soft-start resistor bypassed, lag node released, READY asserted

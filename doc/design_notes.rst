@@ -583,9 +583,8 @@ during the start-up stays below 68 nA. At ss_cold the light-load error had carri
 3.8 mV of VOUT still rising when it was read, and over 20 samples it is now 1.56 to
 3.83 mV. Two costs remain. The pass current in the 2 us after release rises to 12.0 mA at
 tt and up to 15.5 mA over the ss_cold samples, which the current limit's floor must clear.
-With 10 mA of load from time zero, which no row covers, VOUT reaches 1% about 3 us later
-at tt (39.6 against 36.2 us from enable), because the lag node is held at the light-load
-level until the bypass.
+With 10 mA of load from time zero the hold at the light-load level then missed the
+start-up row at tt (Start-up into 10 mA).
 
 ``t_step_10mv_us``, from the 10 uA to 10 mA step to VOUT within 10 mV of its heavy-load
 level, is 25.2 us at tt, 19.7 at ff_hot and 25.9 at ss_cold. The lag branch's doublet
@@ -1140,3 +1139,75 @@ budget, but joined fingers of the OTA lost operating points there, and every cha
 the device count redraws the mismatch samples, in which ``release_dip_mismatch`` missed
 once. Both must be settled before the rows can take the drawn power stage, and the wire
 loads in ``circuits/regulator_core.sp`` stay until then.
+
+Start-up into 10 mA
+-------------------
+
+The start-up row holds over the load range, but ``startup`` started into 10 uA only. Into
+250 Ohm from time zero (``startup_time_10ma``, ``signoff sim`` runs of commit 93cc704 with
+the bench's new load) VOUT reached 1% 40.68 us after EN at tt, 38.37 at ss_cold and 39.03
+at ff_hot. Through the soft start the lag node was held at OUT's light-load level, which
+at tt lies 0.56 V above OUT's 10 mA level, so Rp carried about 2 uA into OUT, which the OTA
+sinks only with an input error: VOUT ended the soft start 86 mV low (``stability`` in the
+soft-start state, ``vout_op_v`` 2.4142 V) and, once the bypass released the lag node,
+crept up with Rp Cp (11.4 us). At 1 mA the same tail gave 27.99 us.
+
+``circuits/lag_track.sp`` now adds load shares to the replica that sets the hold level:
+a 1:1 copy of the buffer's sense diode current into the pass replica's node and a 1:5 copy
+into the follower replica's, switched on by an analog timer 4.7 to 6.4 us after RUN and
+off at the bypass. The hold level then lies 0.17 to 0.20 V above OUT at 10 mA, and VOUT
+is 1.3 to 2.4% low at READY. Each attempt below is a run of the start-up deck of a
+``signoff sim`` run folder at the corner named, with the subcircuits swapped, heavy being
+250 Ohm from time zero and light the bench's 10 uA; start-up times are from EN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 40 20
+
+   * - Attempt
+     - Result
+     - Outcome
+   * - Replica fed with 11.2 (8) times the sense current, no timer
+     - tt heavy 23.5 (24.0) us, light 23.2 (23.3) us; input current after release 30.2
+       (29.7) mA heavy, 25.2 (24.6) light
+     - Inrush above the current limit. Dropped
+   * - As above (8 times) with the share's gate filtered (1 MOhm and 3 pF or 1.5 pF)
+     - tt heavy 24.1 (24.0) us, 14.3 (16.6) mA; light peak 2.5106 (2.5087) V, the lag node
+       released about 50 mV below OUT
+     - The fixed 4 uA and the share both feed the pass replica at light load. Dropped
+   * - Hold ended 2.5 us after RUN (an ideal source in place of a logic signal)
+     - heavy 33.9, 37.6 and 29.9 us (tt, ss_cold, ff_hot); light at ff_hot 30.4 us, peak
+       2.526 V
+     - Light-load overshoot near the sink's threshold. Dropped
+   * - Five times the sense current, lag node held through 100 kOhm (50 kOhm), no timer
+     - heavy tt 25.3 (24.7) us, 17.3 (21.0) mA; ss_cold 26.6 (26.4) us, 17.8 (19.1) mA;
+       light peak at ff_hot 2.5177 (2.5121) V
+     - Inrush at the limit. Dropped
+   * - Timer, then five times the sense current, eight times less 4 uA, or eight times
+       less 40 uA, through 100, 100 or 30 kOhm
+     - heavy 22.8 to 26.6 us at every corner, inrush as before; light peak at ff_hot 2.5173,
+       2.5158 and 2.5036 V; the soft-start operating point at 10 mA failed with 40 uA off
+     - The shares followed the end of the ramp at light load. Dropped
+   * - Timer, then eight times the sense current less 5 uA, through 100 kOhm (60 kOhm)
+     - heavy tt 26.0 (25.1) us, light peak at ff_hot 2.5048 (2.5039) V; the soft-start
+       operating point at 10 mA failed for shares of 2 and more (and of 10 through
+       30 kOhm), converged at 1 and 0.1; at 1 (1.5) heavy tt 28.8 (28.0) us
+     - Dropped for the operating point
+   * - Timer, shares of 1 and 0.2 straight into the replica, lag node held as before
+     - heavy 27.77, 26.59 and 32.00 us; light 23.87, 25.69 and 22.16 us, peaks 2.5034,
+       2.5034 and 2.5046 V; input current after release unchanged
+     - Kept
+
+The shares close a positive loop through the replica: OUT, the pass current, LIGHT, the
+lag node and, through Rp, OUT again. Opened alone at the shares' gates, with the main loop
+closed, its gain is at most 0.095 at tt, 0.20 at ff_hot and 0.054 at ss_cold (at 10 mA,
+near 1 MHz), so it cannot ring by itself. The main loop in the soft-start state with the
+shares on (``stability`` with ``soft_start=1``) has 53.3, 53.5 and 49.0 degrees at 10 mA
+(tt, ss_cold, ff_hot) and 70.5, 64.6 and 73.3 at 10 uA; at 3.6 V and -40 C, 53.5 and 66.1
+at tt, 52.5 and 64.2 at ss_cold, 50.0 and 67.5 at ff_hot. These are ``signoff sim`` runs
+of the working tree on commit 93cc704, as are the start-up figures of the kept row. The
+share is held at 1:1 for the operating point, so the hold level stays 0.2 V above OUT's
+10 mA level at ff_hot and READY rises before VOUT is within 1% at 10 mA. Release at
+ff_hot with the 100 ns edge, mismatch samples 1 to 4, gave the same peaks as before
+(2.5669 to 2.6061 V), since the new block is instanced last and the other blocks keep
+their mismatch draws.

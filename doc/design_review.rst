@@ -435,3 +435,8 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - ``make short-sweep`` at ff_hot (commit b36e8e0): highest peak 2.5985 V, for a
        3 us overload that ends before LIMIT rises, with CLK running or stopped. Met by
        1.5 mV, without mismatch. Outside CI for its cost; listed in ``signoff/pending``.
+   * - H6
+     - Start-up into 10 mA: lag node held at the light-load level, 40.7 us at tt.
+     - minor
+     - Timed load shares of the sense current move the hold level.
+     - ``startup_time_10ma``: 27.8, 26.6, 32.0 us. Met.

@@ -44,6 +44,9 @@ proc startup::rises {values level} {
 # 2 us before the end, so each is read at least 50 us after it is set.
 # The step's settling counts from the step to the last moment outside 10 mV of the
 # heavy-load level. The sink's pulses and peak cover the whole run.
+# A run whose LOAD column moves by no more than 0.1% (the simulator's rounding) is a
+# start-up alone: its one load is read over the last 2 us, at least 50 us after enable,
+# and it has no step figures.
 proc startup::figures {columns vlogic} {
     variable nominal
     set times [dict get $columns time]
@@ -57,9 +60,19 @@ proc startup::figures {columns vlogic} {
     set load [dict get $columns load]
     set light [lindex $load 0]
     set heavy [lindex $load end]
-    set t_step [transient::cross $times $load [expr {$light + 0.01 * ($heavy - $light)}] rise]
-    if {$t_step - $t_enable < 50e-6 || $end - $t_step < 50e-6} {
-        error "each load must last at least 50 us after it is set"
+    set load_max [transient::extreme $times $load 0 $end max]
+    set load_min [transient::extreme $times $load 0 $end min]
+    set stepped [expr {$load_max - $load_min > 1e-3 * max(abs($load_max), abs($load_min))}]
+    if {$stepped} {
+        set t_step [transient::cross $times $load [expr {$light + 0.01 * ($heavy - $light)}] rise]
+        if {$t_step - $t_enable < 50e-6 || $end - $t_step < 50e-6} {
+            error "each load must last at least 50 us after it is set"
+        }
+    } else {
+        set t_step $end
+        if {$end - $t_enable < 52e-6} {
+            error "a start-up alone must run at least 52 us after enable"
+        }
     }
 
     # READY before the clock stops
@@ -84,7 +97,9 @@ proc startup::figures {columns vlogic} {
     set peak [transient::extreme $times $vout 0 $t_step max]
 
     # settling of the load step within 10 mV
-    set t_step_settled [transient::settled $times $vout $heavy_vout 10e-3 $t_step $end]
+    if {$stepped} {
+        set t_step_settled [transient::settled $times $vout $heavy_vout 10e-3 $t_step $end]
+    }
 
     # overshoot sink
     set sink [dict get $columns sink]
@@ -105,21 +120,25 @@ proc startup::figures {columns vlogic} {
     set figures [dict create \
         vout_final_v $light_vout \
         vout_error_mv [expr {max($light_error, $heavy_error)}] \
-        error_light_mv $light_error \
-        error_heavy_mv $heavy_error \
-        vout_heavy_v $heavy_vout \
         t_settle_us [expr {1e6 * ($t_settled - $t_enable)}] \
         vout_peak_v $peak \
         t_release_us [expr {1e6 * ($t_release - $t_enable)}] \
         pass_peak_ma [expr {1e3 * $pass_peak}] \
-        t_step_10mv_us [expr {1e6 * ($t_step_settled - $t_step)}] \
         sink_pulses $sink_pulses \
         sink_peak_ma [expr {1e3 * $sink_peak}] \
         code $code \
         ready $ready]
+    set changes [list enable $t_enable]
+    if {$stepped} {
+        dict set figures error_light_mv $light_error
+        dict set figures error_heavy_mv $heavy_error
+        dict set figures vout_heavy_v $heavy_vout
+        dict set figures t_step_10mv_us [expr {1e6 * ($t_step_settled - $t_step)}]
+        lappend changes step $t_step
+    }
 
     # output after each load change
-    foreach {label start} [list enable $t_enable step $t_step] {
+    foreach {label start} $changes {
         foreach delay {5 15 30 50} {
             set when [expr {$start + $delay * 1e-6}]
             if {$when <= $end} {

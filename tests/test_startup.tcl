@@ -196,6 +196,52 @@ harness::check "an output still more than 10 mV off at the end fails" {
     harness::fails [list startup::figures [raise_vout $columns 114.5e-6 1e-6 0.03] 1.2] "*still outside*"
 }
 
+# one load from time zero: VOUT rises after release with tau to final and holds it
+proc single_load {columns tau final} {
+    set load {}
+    foreach time [dict get $columns time] {
+        # the simulator's rounding of a constant
+        lappend load [expr {int($time * 1e8) % 2 ? 0.0099999999999 : 0.01}]
+    }
+    dict set columns load $load
+    set vout {}
+    foreach time [dict get $columns time] {
+        lappend vout [expr {$time < 14e-6 ? 0.0 : $final * (1.0 - exp(-($time - 14e-6) / $tau))}]
+    }
+    dict set columns vout $vout
+    return $columns
+}
+
+harness::check "a start-up alone settles at tau ln(100) after release, read to the end" {
+    set result [startup::figures [single_load [synthetic 3e-6 2.5 2.5] 6e-6 2.4994] 1.2]
+    harness::near [dict get $result t_settle_us] [expr {13.0 + 6.0 * log(100.0)}] 0.1 "settling time"
+    harness::near [dict get $result vout_final_v] 2.4994 1e-4 "final output"
+    harness::near [dict get $result vout_error_mv] 0.6 0.05 "output error"
+    harness::near [dict get $result vout_peak_v] 2.4994 1e-4 "peak"
+    if {[dict exists $result t_step_10mv_us] || [dict exists $result vout_step_5us_v]} {
+        error "a start-up alone gave step figures"
+    }
+}
+
+harness::check "a start-up alone that settles late reads a later time, past the old step" {
+    # With tau 12 us VOUT enters 1% of its read level 55 us after release, beyond 60 us
+    # from time zero; it is still 0.55 mV short of 2.5 V at the end, so the band is
+    # taken about the level read there.
+    set result [startup::figures [single_load [synthetic 3e-6 2.5 2.5] 12e-6 2.5] 1.2]
+    set final [dict get $result vout_final_v]
+    set expected [expr {13.0 + 12.0 * log(2.5 / (2.5 - 0.99 * $final))}]
+    harness::near [dict get $result t_settle_us] $expected 0.02 "settling time"
+    harness::near $expected 67.97 0.05 "expected settling time"
+}
+
+harness::check "a start-up alone shorter than 52 us after enable fails" {
+    set columns [single_load [synthetic 3e-6 2.5 2.5] 3e-6 2.5]
+    foreach name [dict keys $columns] {
+        dict set columns $name [lrange [dict get $columns $name] 0 5000]
+    }
+    harness::fails [list startup::figures $columns 1.2] "*at least 52 us*"
+}
+
 harness::check "sink pulses through 5 mA are counted over the whole run, and the peak read" {
     # 12 mA during calibration, 6 mA after the soft start, 4 mA (not counted), then
     # 8 mA and 9 mA after the load step
