@@ -199,7 +199,7 @@ then cannot retry after a short.
      - 15 us
      - Loop released (RUN), soft start begins, lag node held at OUT's light-load level
    * - (analog timer)
-     - 20 to 22 us
+     - 20 to 21 us
      - Load shares of the sense current join the replica, moving the hold level with the
        load
    * - 27
