@@ -82,7 +82,8 @@ Pins
    * - EN
      - input
      - VDDL
-     - Enable, active high. Every enable runs a calibration.
+     - Enable, active high. Every enable runs a calibration. Assert it only once VIN is
+       within its operating range.
    * - READY
      - output
      - VDDL
@@ -159,10 +160,13 @@ Operation
 
 While EN is low the pass gate is held at VIN, the bias is off, IBIAS is sunk to ground and
 VOUT is discharged by the divider. When EN is asserted the bias starts at once and the
-logic synchronises EN in two flops. Both OTA inputs are then tied to VREF, the pass gate is
-held at VIN, and a successive-approximation search sets the trim code, two clock cycles a
-bit. The comparator strobes on a rising edge and the logic samples its decision on the
-next falling edge. OUT is then preset high, the loop is released with a 2 us soft start on
+logic synchronises EN in two flops. The calibration runs on whatever supply is present.
+With EN held high while VIN ramps up, the search can keep a wrong trim code, and the
+output error then fails the specification's 10 mV until EN is toggled. After the
+synchroniser both OTA inputs are tied to VREF, the pass gate is held at VIN, and a
+successive-approximation search sets the trim code, two clock cycles a bit. The
+comparator strobes on a rising edge and the logic samples its decision on the next
+falling edge. OUT is then preset high, the loop is released with a 2 us soft start on
 INN, and READY is asserted 12 cycles later. Through the soft start the lag node is held at
 OUT's light-load level, which a replica of the pass device and the follower sets, so that
 at 10 uA the ramp ends within a few millivolts of the regulated output at every corner.

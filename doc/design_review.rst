@@ -440,3 +440,9 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
      - minor
      - Timed load shares of the sense current move the hold level.
      - ``startup_time_10ma``: 27.8, 26.6, 32.0 us. Met.
+   * - H7
+     - EN high while VIN ramps from 0 V: the search keeps code 0, VOUT 37 mV low (as
+       reported, not rerun).
+     - minor
+     - Datasheet and README: assert EN once VIN is in range.
+     - Documents only.

@@ -25,7 +25,9 @@ load and high temperature.
                              └─► READY, CODE[4:0]
 ```
 
-At enable the bias starts at once and the logic synchronises EN. Both OTA inputs are tied
+Assert EN only once VIN is within its operating range: the calibration runs on whatever
+supply is present, and a search made while VIN ramps up can keep a wrong trim code. At
+enable the bias starts at once and the logic synchronises EN. Both OTA inputs are tied
 to VREF, the pass gate is held at VIN, and a successive-approximation search over the
 5-bit trim DAC nulls the OTA's offset, two clock cycles a bit. OUT is then preset high,
 the loop is released with a 2 us soft start on INN, and READY rises 12 cycles later.
