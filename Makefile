@@ -10,9 +10,9 @@ CHECK_STARTUP_RUN := build/signoff/kilvane/spec/startup/tt
 PACKAGES := tcl tcllib gnuplot-nox patch rsync
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-# At most six sign-off runs at once: with eight on this 8-core host each run's CPU time
-# rose by 15 to 25%, which counts against CI's CPU budget.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n < 6 ? n : 6)))
+# At most four sign-off runs at once: on this 8-core host a start-up run took 102 CPU-s
+# alone, 110 with six at once and 117 with eight, which counts against CI's CPU budget.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$((n < 4 ? n : 4)))
 
 .PHONY: all packages rtl test sim startup layout layout-plot crossings short-sweep plots model-records signoff check lock clean
 
