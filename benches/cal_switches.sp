@@ -49,7 +49,7 @@ itinp 0 inp pwl(0 0 2u 0 2.01u 1u 2.5u 1u 2.51u 0 8u 0 8.01u 1u 8.5u 1u 8.51u 0)
 itinn 0 inn pwl(0 0 2u 0 2.01u 1u 2.5u 1u 2.51u 0 20u 0 20.01u 1u 20.5u 1u 20.51u 0)
 
 xdut vin 0 vref fb inp inn out cmp_in lag vbn vbp run_h runb_h mid_h midb_h high_h highb_h byp_h bypb_h
-+ 0 vin 0 vin light light_gate cal_switches
++ 0 vin 0 vin cal_switches
 
 .control
 set num_threads=1

@@ -203,11 +203,11 @@ vdov DOV VNOM dc 0
 * calibration switches, regulating: OUT driven, then FB and INP driven
 ib_sw VIN SWIB dc 2u
 xswbias VIN 0 SWIB VIN 0 SWVBN SWVBP bias
-xswo VIN 0 VREF SWOF SWOF VREF SWOO SWOC SWOL SWVBN SWVBP VIN 0 0 VIN 0 VIN VIN 0 0 VIN 0 VIN SWOLIGHT SWOLG cal_switches
+xswo VIN 0 VREF SWOF SWOF VREF SWOO SWOC SWOL SWVBN SWVBP VIN 0 0 VIN 0 VIN VIN 0 0 VIN 0 VIN cal_switches
 vswoo SWOO OOUT dc 0 ac 1
 vswof SWOF VREF dc 0
 vswol SWOL OOUT dc 0
-xswf VIN 0 VREF SWFF SWFF VREF SWFO SWFC SWFL SWVBN SWVBP VIN 0 0 VIN 0 VIN VIN 0 0 VIN 0 VIN SWFLIGHT SWFLG cal_switches
+xswf VIN 0 VREF SWFF SWFF VREF SWFO SWFC SWFL SWVBN SWVBP VIN 0 0 VIN 0 VIN VIN 0 0 VIN 0 VIN cal_switches
 vswfo SWFO OOUT dc 0
 vswff SWFF VREF dc 0 ac 1
 vswfl SWFL OOUT dc 0

@@ -26,12 +26,6 @@ resr COUT 0 10m
 * from a negative VOUT at the cold corner.
 bload VOUT 0 i = 10m * tanh(v(VOUT) / 50m)
 
-* Start the operating point near regulation, as the stability deck does: at ff with 2.9 V
-* and 105 C Newton's method found no operating point without it once the lag-node
-* tracking was added, and the nodeset gives the same VOUT (2.50248 V) as the run without
-* that block.
-.nodeset v(VOUT)=2.5 v(xdut.xcore.xbuf.WINDUP)=0
-
 .control
 * The enabled macro still has nodes held only by leakage (between open switches of the
 * calibration path), and since the restart was added Newton's method ran to NaN at the

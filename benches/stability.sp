@@ -11,11 +11,9 @@ vbias VINB 0 {vdd}
 bbias VINB IBIAS i = 2u * tanh(v(VINB, IBIAS) / 0.1)
 
 * regulating state, trim at mid code
-* soft_start=1 holds SS_BYP low, the state through the soft start: the soft-start
-* resistor in INN's path and the lag node held by the calibration switches.
 vrun RUN 0 {vlogic}
 vmil MIL 0 {vlogic}
-vbyp SS_BYP 0 {vlogic * (1 - soft_start)}
+vbyp SS_BYP 0 {vlogic}
 ven EN 0 {vlogic}
 vt4 T4 0 {vlogic}
 vzero ZERO 0 0
@@ -41,7 +39,7 @@ resr COUT 0 10m
 bload VOUT 0 i = {iload} * tanh(v(VOUT) / 50m)
 iprobe 0 VOUT dc 0 ac {probe_current}
 
-.param out_voltage=1 out_current=0 gate_voltage=0 gate_current=0 probe_current=0 soft_start=0
+.param out_voltage=1 out_current=0 gate_voltage=0 gate_current=0 probe_current=0
 
 * Start the operating point near regulation, because the wind-up detector's
 * high-gain node stops Newton's method at some crossings without it.

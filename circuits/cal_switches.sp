@@ -1,6 +1,6 @@
 * Kilvane calibration switches
 .subckt cal_switches VIN GND VREF FB INP INN OUT CMP_IN LAG VBN VBP RUN_H RUNB_H PRE_MID_H PRE_MIDB_H
-+ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H HOLD_H HOLDB_H OPEN_H OPENB_H LIGHT LIGHT_GATE
++ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H HOLD_H HOLDB_H OPEN_H OPENB_H
 
 * INP to VREF in calibration, to FB when running
 * sized for about 1 kOhm, small beside the divider's 25 kOhm
@@ -59,7 +59,6 @@ xhold_out OUT HOLDB_H VPH VIN sg13_hv_pmos w=2u l=0.4u ng=1
 * light-load level of OUT, from replicas of the pass device and the follower
 * The pass replica carries 4 uA at the pass device's density at 35 uA, and the follower
 * replica 1 uA/um as the follower does at light load, so LIGHT follows OUT at 10 uA.
-* LIGHT and LIGHT_GATE are ports for the load shares of the lag-node tracking.
 xlight_pass LIGHT_GATE LIGHT_GATE VIN VIN sg13_hv_pmos w=570u l=0.5u ng=57
 xlight_follow LIGHT LIGHT LIGHT_GATE LIGHT_GATE sg13_hv_pmos w=4u l=0.4u ng=1
 xlight_mirror LIGHT VBN LIGHT_RUN GND sg13_hv_nmos w=4u l=2u ng=2

@@ -26,8 +26,7 @@ xtrim VIN GND FOLD_A FOLD_B T4_H T3_H T2_H T1_H T0_H TB4_H TB3_H TB2_H TB1_H TB0
 
 * calibration switches and soft start
 xcal VIN GND VREF FB INP INN OUT CMP_IN LAG VBN VBP RUN_H RUNB_H PRE_MID_H PRE_MIDB_H
-+ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H HOLD_H HOLDB_H OPEN_H OPENB_H LIGHT LIGHT_GATE
-+ cal_switches
++ PRE_HIGH_H PRE_HIGHB_H SS_BYP_H SS_BYPB_H HOLD_H HOLDB_H OPEN_H OPENB_H cal_switches
 
 * comparator and its decision
 xcmp VIN GND CMP_IN VREF STROBE_H Q QB comparator
@@ -55,12 +54,6 @@ xlslim VIN VDDL GND REPORT_H LIMIT level_down
 * once it falls, releases them on a timer, so that a short with CLK stopped ends in a
 * soft start. RESTART_ON low leaves the limit alone, for the limit bench.
 xrestart VIN GND LIMIT_H RESTART_ON RUN_H RUNB_H VBN VBP HOLD_H HOLDB_H OPEN_H OPENB_H REPORT_H restart
-
-* lag-node tracking: load shares of the sense current move the lag node's hold level
-* towards OUT's level at the present load in the second part of the soft start
-* Instanced last, so that every other block keeps its mismatch draws (release at ff_hot,
-* samples 1 to 4: the same peaks as before it was added).
-xtrack VIN GND LIGHT LIGHT_GATE SENSE RUN_H SS_BYPB_H VBN lag_track
 
 * wire loads between blocks, estimated at 0.15 fF/um of Metal2 with fringe
 * GATE: 500 um across the pass array; OUT: 80 um from the drawn OTA to the buffer and

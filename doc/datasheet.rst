@@ -88,8 +88,8 @@ Pins
      - output
      - VDDL
      - Asserted 12 cycles after the loop's release, when the soft start is over. VOUT is
-       then within 1% of its final value at 10 uA; into 10 mA it is up to 2.4% low and
-       within 1% at most 5.5 us later.
+       then within 1% of its final value at 10 uA; into 10 mA it is about 4% low and
+       within 1% about 14 us later at tt.
    * - CODE[4:0]
      - output
      - VDDL
@@ -170,15 +170,14 @@ falling edge. OUT is then preset high, the loop is released with a 2 us soft sta
 INN, and READY is asserted 12 cycles later. Through the soft start the lag node is held at
 OUT's light-load level, which a replica of the pass device and the follower sets, so that
 at 10 uA the ramp ends within a few millivolts of the regulated output at every corner.
-An analog timer adds load shares of the pass device's sense current to the replica 4.7
-to 6.4 us after the release, once the ramp's charging current has mostly passed, which
-moves the hold level towards OUT's level at the present load: at 10 mA it ends 0.17 to
-0.20 V above OUT rather than about 0.56 V, and VOUT is 1.3 to 2.4% low when the lag node
-is released. The shares are kept small, because they close a positive loop through the
-replica. The pass device carries up to 12 mA at tt, and up to 15.5 mA at ss_cold, in the
-2 us after the release while it charges the output, below the current limit. In the regulating state
-the comparator's clock is stopped and no switch toggles, so CLK may stop, but the logic
-then cannot retry after a short.
+At 10 mA that level lies about 0.56 V above OUT's, so VOUT ends the soft start about 4% low
+and settles with the lag branch's time constant (Rp Cp, 11.4 us) after the lag node is
+released: a start-up into 10 mA fails the specification's 40 us at tt (40.7 us from EN;
+38.4 at ss_cold and 39.0 at ff_hot; ``signoff sim`` runs of ``startup`` into 250 Ohm on
+commit 93cc704). The pass device carries up to 12 mA at tt, and up to 15.5 mA at ss_cold,
+in the 2 us after the release while it charges the output, below the current limit. In
+the regulating state the comparator's clock is stopped and no switch toggles, so CLK may
+stop, but the logic then cannot retry after a short.
 
 .. list-table:: Start-up sequence, in rising edges of CLK after EN is asserted
    :header-rows: 1
@@ -202,10 +201,6 @@ then cannot retry after a short.
    * - 15
      - 15 us
      - Loop released (RUN), soft start begins, lag node held at OUT's light-load level
-   * - (analog timer)
-     - 20 to 21 us
-     - Load shares of the sense current join the replica, moving the hold level with the
-       load
    * - 27
      - 27 us
      - Soft-start resistor bypassed, lag node released, READY asserted

@@ -1043,6 +1043,19 @@ run slower, 87 against 64 CPU-seconds, because the wider steps cost more Newton
 iterations each, and were dropped, as was the code change by ``alter`` in place of
 ``alterparam`` and ``reset``, which saved nothing.
 
+The ``.ci/run`` of commit fbc865a (four sign-off runs at once, clean clone, empty HOME)
+used 287.3 CPU-minutes (user 284.8, sys 2.5) in 77.3 minutes, over the budget of 200, and
+failed on ``psrr_hot_low_supply`` at ff_hot (no operating point with the load shares of
+Start-up into 10 mA); the run of 6e44487 failed the same row at ff_hot and ss_cold. From
+the run folders' times the 46 start-up runs of fbc865a took 170 CPU-seconds each on
+average, against 124 to 127 in CI in the session that landed 93cc704. The load shares
+are not the cause: with four runs at once, the start-up deck at tt of that run took 157
+CPU-seconds, the same deck of commit 93cc704 151, and with the shares' timer or the shares
+left out 144 and 151. The same deck took 110 CPU-seconds with six runs at once in the
+session that landed 93cc704, so this host ran about 37% slower here. The three start-ups
+into 10 mA add about 9 CPU-minutes at that rate. No ``.ci/run`` of the commit that took
+the shares out was made in this session.
+
 Drawn power stage
 -----------------
 
@@ -1148,16 +1161,20 @@ The start-up row holds over the load range, but ``startup`` started into 10 uA o
 the bench's new load) VOUT reached 1% 40.68 us after EN at tt, 38.37 at ss_cold and 39.03
 at ff_hot. Through the soft start the lag node was held at OUT's light-load level, which
 at tt lies 0.56 V above OUT's 10 mA level, so Rp carried about 2 uA into OUT, which the OTA
-sinks only with an input error: VOUT ended the soft start 86 mV low (``stability`` in the
-soft-start state, ``vout_op_v`` 2.4142 V) and, once the bypass released the lag node,
+sinks only with an input error: VOUT ended the soft start 86 mV low (the stability deck
+with SS_BYP held low, ``vout_op_v`` 2.4142 V) and, once the bypass released the lag node,
 crept up with Rp Cp (11.4 us). At 1 mA the same tail gave 27.99 us.
 
-``circuits/lag_track.sp`` now adds load shares to the replica that sets the hold level:
-a 1:1 copy of the buffer's sense diode current into the pass replica's node and a 1:5 copy
+A block of load shares (``circuits/lag_track.sp``, commits f66e1f8 to 6e44487) added a
+1:1 copy of the buffer's sense diode current into the pass replica's node and a 1:5 copy
 into the follower replica's, switched on by an analog timer 4.7 to 6.4 us after RUN and
-off at the bypass. The hold level then lies 0.17 to 0.20 V above OUT at 10 mA, and VOUT
-is 1.3 to 2.4% low at READY. Each attempt below is a run of the start-up deck of a
-``signoff sim`` run folder at the corner named, with the subcircuits swapped, heavy being
+off at the bypass. It met the row, but the ``make check`` run of fbc865a found no
+operating point for ``psrr_hot_low_supply`` at ff_hot (2.9 V, 105 C), and with a nodeset
+on VOUT and the wind-up node in the supply-rejection deck the run of 6e44487 found none at
+ff_hot and ss_cold at that supply and temperature (the first operating point converged,
+the one of the AC analyses did not). The block was taken out, and the row stands in
+``signoff/pending`` with the figures above. Each attempt below is a run of the start-up
+deck of a ``signoff sim`` run folder at the corner named, with the subcircuits swapped, heavy being
 250 Ohm from time zero and light the bench's 10 uA; start-up times are from EN.
 
 .. list-table::
@@ -1196,18 +1213,20 @@ is 1.3 to 2.4% low at READY. Each attempt below is a run of the start-up deck of
    * - Timer, shares of 1 and 0.2 straight into the replica, lag node held as before
      - heavy 27.77, 26.59 and 32.00 us; light 23.87, 25.69 and 22.16 us, peaks 2.5034,
        2.5034 and 2.5046 V; input current after release unchanged
-     - Kept
+     - Met the row; taken out for the supply-rejection operating point at 2.9 V and 105 C
 
 The shares close a positive loop through the replica: OUT, the pass current, LIGHT, the
 lag node and, through Rp, OUT again. Opened alone at the shares' gates, with the main loop
 closed, its gain is at most 0.095 at tt, 0.20 at ff_hot and 0.054 at ss_cold (at 10 mA,
 near 1 MHz), so it cannot ring by itself. The main loop in the soft-start state with the
-shares on (``stability`` with ``soft_start=1``) has 53.3, 53.5 and 49.0 degrees at 10 mA
+shares on (the stability deck with SS_BYP held low, a parameter that went out with the
+block) has 53.3, 53.5 and 49.0 degrees at 10 mA
 (tt, ss_cold, ff_hot) and 70.5, 64.6 and 73.3 at 10 uA; at 3.6 V and -40 C, 53.5 and 66.1
 at tt, 52.5 and 64.2 at ss_cold, 50.0 and 67.5 at ff_hot. These are ``signoff sim`` runs
-of the working tree on commit 93cc704, as are the start-up figures of the kept row. The
-share is held at 1:1 for the operating point, so the hold level stays 0.2 V above OUT's
-10 mA level at ff_hot and READY rises before VOUT is within 1% at 10 mA. Release at
-ff_hot with the 100 ns edge, mismatch samples 1 to 4, gave the same peaks as before
-(2.5669 to 2.6061 V), since the new block is instanced last and the other blocks keep
-their mismatch draws.
+of the working tree on commit 93cc704, as are the start-up figures of the last attempt.
+With the share at 1:1 the hold level still lay 0.2 V above OUT's 10 mA level at ff_hot.
+Release at ff_hot with the 100 ns edge, mismatch samples 1 to 4, gave the same peaks as
+before (2.5669 to 2.6061 V), since the block was instanced last and the other blocks kept
+their mismatch draws. A next attempt would switch the shares' mirrors off at their gates
+rather than at their drains, so that no mirror holds a collapsed drain while regulating,
+and run the supply-rejection and stability decks at the 105 C crossings before CI.

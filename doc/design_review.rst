@@ -438,8 +438,8 @@ the circuits of this revision, OTA and trim DAC extracted, unless a row names an
    * - H6
      - Start-up into 10 mA: lag node held at the light-load level, 40.7 us at tt.
      - minor
-     - Timed load shares of the sense current move the hold level.
-     - ``startup_time_10ma``: 27.8, 26.6, 32.0 us. Met.
+     - Load shares met it but broke an operating point; taken out.
+     - ``startup_time_10ma``: missed at tt, pending.
    * - H7
      - EN high while VIN ramps from 0 V: the search keeps code 0, VOUT 37 mV low (as
        reported, not rerun).

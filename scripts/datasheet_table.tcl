@@ -28,8 +28,6 @@ set lines {
         "at most 40 (specification)"
     {startup_overshoot_10ma} "Peak output during start-up" "250 Ohm (10 mA) from time zero" V max
         "at most 2.6 (specification)"
-    {soft_start_phase_margin} "Phase margin through the soft start" "10 mA, 10 nF, load shares on" deg min
-        "at least 45 (project)"
     {quiescent_current} "Quiescent current" "no load, tt" uA max
         "at most 100 (specification)"
     {offset_before_cal} "Amplifier offset before calibration" "mean less and plus 3 sigma, 20 samples, tt" mV max

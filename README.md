@@ -31,9 +31,9 @@ enable the bias starts at once and the logic synchronises EN. Both OTA inputs ar
 to VREF, the pass gate is held at VIN, and a successive-approximation search over the
 5-bit trim DAC nulls the OTA's offset, two clock cycles a bit. OUT is then preset high,
 the loop is released with a 2 us soft start on INN, and READY rises 12 cycles later.
-Through the soft start the lag node is held at a replica of OUT's level, to which load
-shares of the pass device's sense current are added once the ramp has passed, so that
-the start-up settles within the specification's 40 us at 10 uA and at 10 mA.
+Through the soft start the lag node is held at OUT's light-load level, so a start-up into
+10 mA settles within 1% only 40.7 us after EN at tt, against the specification's 40 us
+(listed in `signoff/pending`).
 
 While regulating, the lag branch (Rp and Cp to VIN) gives the loop its light-load margin,
 and the Miller branch (Rz and Cc) lowers OUT's impedance near the 10 mA crossover. Half of
