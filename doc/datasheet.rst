@@ -89,7 +89,8 @@ Pins
      - VDDL
      - Asserted 12 cycles after the loop's release, when the soft start is over. VOUT is
        then within 1% of its final value at 10 uA; into 10 mA it is about 4% low and
-       within 1% about 14 us later at tt.
+       within 1% about 14 us later at tt (``signoff sim`` runs of ``startup`` on commit
+       93cc704 with the 250 Ohm load).
    * - CODE[4:0]
      - output
      - VDDL

@@ -33,7 +33,7 @@ to VREF, the pass gate is held at VIN, and a successive-approximation search ove
 the loop is released with a 2 us soft start on INN, and READY rises 12 cycles later.
 Through the soft start the lag node is held at OUT's light-load level, so a start-up into
 10 mA settles within 1% only 40.7 us after EN at tt, against the specification's 40 us
-(listed in `signoff/pending`).
+(`signoff sim` run of `startup` into 250 Ohm on commit 9e7825d; listed in `signoff/pending`).
 
 While regulating, the lag branch (Rp and Cp to VIN) gives the loop its light-load margin,
 and the Miller branch (Rz and Cc) lowers OUT's impedance near the 10 mA crossover. Half of
