@@ -1165,6 +1165,15 @@ sinks only with an input error: VOUT ended the soft start 86 mV low (the stabili
 with SS_BYP held low, ``vout_op_v`` 2.4142 V) and, once the bypass released the lag node,
 crept up with Rp Cp (11.4 us). At 1 mA the same tail gave 27.99 us.
 
+The first run of the new case failed in its figures: ``startup`` judged a step by whether
+LOAD's largest and least values differed, and ngspice wrote the constant 10 uA load as
+0.01 and 0.0099999999999. The figures now take a run whose LOAD moves by no more than
+0.1% as a start-up alone, and a test feeds that rounding.
+
+A look at the waveforms of the kept circuit (``signoff sim`` runs of ``startup`` on commit
+9e7825d): into 10 mA VOUT rises without a reversal after 30 us at every corner, so the
+miss is a slow tail and not ringing.
+
 A block of load shares (``circuits/lag_track.sp``, commits f66e1f8 to 6e44487) added a
 1:1 copy of the buffer's sense diode current into the pass replica's node and a 1:5 copy
 into the follower replica's, switched on by an analog timer 4.7 to 6.4 us after RUN and
